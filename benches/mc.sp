@@ -1,0 +1,102 @@
+* mc: the SHARD macro from its operating point, for the mismatch runs (one sample per run).
+* Supplies up and RST high at t = 0 (the operating point is the reset state; the deck checks that
+* it converged and that the held stages hold); RST released at 2 ns, run to 142 ns: the 40 cycles
+* after the 100 ns lock limit that design review R1 asks for hold down to 1.0 GHz (ss hot, code 16
+* runs at about 1.4 GHz). Figures from the post script (measure/): lock_ns, locked, freq_ghz,
+* phase_err_t0_deg..t9, phase_err_max_deg; from this deck: op_vring_v and held_*_pct.
+.include ../spice/shard_ring.sp
+.include ../spice/shard_core.sp
+.include ../spice/shard_top.sp
+
+.param code=16
+.param trel=2n
+.param b0={floor(code/1)-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+
+Vvdd vdds 0 {vdd}
+Rvdd vdds vdd 0.5
+Vvref vrefs 0 {vref}
+Rvref vrefs vref 10
+Ibias vdd ibias {ibias}
+Vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+Rrst rsts rst 1k
+Vc0 c0s 0 {vdd*b0}
+Vc1 c1s 0 {vdd*b1}
+Vc2 c2s 0 {vdd*b2}
+Vc3 c3s 0 {vdd*b3}
+Vc4 c4s 0 {vdd*b4}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+
+Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
+
+* 20 fF cap_cmim on each PH (3.6 um x 3.6 um: 19.4 fF area + 0.6 fF fringe at typical)
+XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
+XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
+XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
+XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
+XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
+XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
+XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
+XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
+XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
+XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)
++ v(xdut.xcore.n1) v(xdut.xcore.n6) v(xdut.xcore.n3)
++ v(xdut.xcore.n8) v(xdut.xcore.n4) v(xdut.xcore.n9)
+
+.control
+* the operating point first: a failed one stops the run with an error here, instead of turning
+* silently into a transient one
+op
+let op_vring_v = v(vring)
+echo "op_vring_v = $&op_vring_v"
+tran 10p 142n
+write mc.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)
+* held stages just before release: stage 1 forced 1 (q1 = n1 high, qb1 = n6 low), stages 3 and 4
+* forced 0 (q3 = n3, q4 = n4 low; qb3 = n8, qb4 = n9 high)
+meas tran vr_h find v(vring) at=1.9n
+meas tran q1_h find v(xdut.xcore.n1) at=1.9n
+meas tran qb1_h find v(xdut.xcore.n6) at=1.9n
+meas tran q3_h find v(xdut.xcore.n3) at=1.9n
+meas tran qb3_h find v(xdut.xcore.n8) at=1.9n
+meas tran q4_h find v(xdut.xcore.n4) at=1.9n
+meas tran qb4_h find v(xdut.xcore.n9) at=1.9n
+let held_q1_pct = 100*(vr_h - q1_h)/vr_h
+let held_qb1_pct = 100*qb1_h/vr_h
+let held_q3_pct = 100*q3_h/vr_h
+let held_qb3_pct = 100*(vr_h - qb3_h)/vr_h
+let held_q4_pct = 100*q4_h/vr_h
+let held_qb4_pct = 100*(vr_h - qb4_h)/vr_h
+let held_worst_pct = held_q1_pct
+if held_qb1_pct > held_worst_pct
+  let held_worst_pct = held_qb1_pct
+end
+if held_q3_pct > held_worst_pct
+  let held_worst_pct = held_q3_pct
+end
+if held_qb3_pct > held_worst_pct
+  let held_worst_pct = held_qb3_pct
+end
+if held_q4_pct > held_worst_pct
+  let held_worst_pct = held_q4_pct
+end
+if held_qb4_pct > held_worst_pct
+  let held_worst_pct = held_qb4_pct
+end
+echo "held_q1_pct = $&held_q1_pct"
+echo "held_qb1_pct = $&held_qb1_pct"
+echo "held_q3_pct = $&held_q3_pct"
+echo "held_qb3_pct = $&held_qb3_pct"
+echo "held_q4_pct = $&held_q4_pct"
+echo "held_qb4_pct = $&held_qb4_pct"
+echo "held_worst_pct = $&held_worst_pct"
+.endc
+.end

@@ -1,0 +1,67 @@
+* supply: the SHARD macro at a fixed trim code `code`, at VDD = vdd_min and then vdd_max in one run
+* (alterparam). Each run starts from the operating point with RST high, releases RST at 2 ns and
+* runs to 102 ns; the post script (measure/) takes the frequency from the last 40 ns of the ten
+* taps and prints freq_lo_ghz, freq_hi_ghz and dfreq_pct = |f_hi - f_lo| / f_lo x 100.
+* The code pins and RST are VDD-level logic and follow the supply of each run.
+.include ../spice/shard_ring.sp
+.include ../spice/shard_core.sp
+.include ../spice/shard_top.sp
+
+.param code=16
+.param vsup={vdd_min}
+.param trel=2n
+.param b0={floor(code/1)-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+
+Vvdd vdds 0 {vsup}
+Rvdd vdds vdd 0.5
+Vvref vrefs 0 {vref}
+Rvref vrefs vref 10
+Ibias vdd ibias {ibias}
+Vrst rsts 0 pwl(0 {vsup} {trel} {vsup} {trel+50p} 0)
+Rrst rsts rst 1k
+Vc0 c0s 0 {vsup*b0}
+Vc1 c1s 0 {vsup*b1}
+Vc2 c2s 0 {vsup*b2}
+Vc3 c3s 0 {vsup*b3}
+Vc4 c4s 0 {vsup*b4}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+
+Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
+
+* 20 fF cap_cmim on each PH (3.6 um x 3.6 um: 19.4 fF area + 0.6 fF fringe at typical)
+XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
+XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
+XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
+XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
+XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
+XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
+XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
+XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
+XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
+XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
+
+.control
+tran 10p 102n
+write supply_lo.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
+meas tran vring_lo_v avg v(vring) from=62n to=102n
+* kept as a variable: the next run opens a new plot
+set vlo = "$&vring_lo_v"
+alterparam vsup = vdd_max
+reset
+tran 10p 102n
+write supply_hi.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
+meas tran vring_hi_v avg v(vring) from=62n to=102n
+let dvring_mv = 1000*(vring_hi_v - $vlo)
+echo "dvring_mv = $&dvring_mv"
+.endc
+.end
