@@ -64,6 +64,29 @@ The separation curve at typical, from the same run's sep bench (schematic):
 
 ![delay against separation](docs/sep-curve.png)
 
+## Phase errors
+
+Random phase error, sigma of each tap's signed error over 30 fixed seeds (mc bench, every device
+of the macro mismatched, code 16; schematic, the CI run above), in degrees (1 deg = 1.39 ps at
+2 GHz):
+
+| corner | PH0 | PH1 | PH2 | PH3 | PH4 | PH5 | PH6 | PH7 | PH8 | PH9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.63 | 2.54 | 2.17 | 2.52 | 2.23 | 2.02 | 1.99 | 2.81 | 1.87 | 2.18 |
+| ss_hot | 2.57 | 2.52 | 2.12 | 2.47 | 2.21 | 2.01 | 1.96 | 2.78 | 1.78 | 2.05 |
+
+Systematic phase error, largest |error| over the ten taps with nominal devices (lock bench,
+schematic: every node sees the same devices and the same estimated wire load, so this is the
+simulation's own resolution, not yet a layout's), in degrees:
+
+| corner | code 0 | code 31 |
+|---|---|---|
+| tt | 0.028 | 0.048 |
+| ss_hot | 0.021 | 0.032 |
+| ss_cold | 0.026 | 0.045 |
+| ff_hot | 0.037 | 0.054 |
+| ff_cold | 0.036 | 0.056 |
+
 ## Frequency reach (design review R13)
 
 Frequency at the ends of the trim range, lock bench, every corner (schematic, the CI run above):

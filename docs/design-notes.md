@@ -152,8 +152,8 @@ f at codes 0 and 31 (lock bench, CI run): tt 0.952 / 2.110 GHz, ss_hot 0.738 / 1
 ss_cold 0.536 / 1.594, ff_hot 1.500 / 2.687, ff_cold 1.260 / 2.662. The budget asks
 f(0) <= 1.90 and f(31) >= 2.10 GHz at every corner: both slow corners fall short at code 31
 (the transistor search ends at code 31 with 1.692 and 1.606 GHz), and typical has 5% of reach
-above 2 GHz. Analysis: near threshold the ring's frequency moves about 3.2% per 1% of VRING (typical, codes
-16 to 31) and
+above 2 GHz. Analysis: near threshold the ring's frequency moves about 3.2% per 1% of VRING
+(typical, codes 16 to 31) and
 the slow corners sit 20-25% below typical at the same rail; reaching 2 GHz at ss_cold needs about
 0.97 V on the ring, beyond the DAC's range and beyond the regulator's headroom at VDD = 1.08 V. The
 first stage (L = 0.13 um) reached 1.81 GHz at ss_cold, 0.9 V on an ideal rail, and still fell
