@@ -13,11 +13,7 @@
 * at 2 GHz this leaves 180 cycles after the limit (design review R1 asks for at least 40)
 .param tpost=190n
 .param trel=2u
-.param b0={floor(code/1)-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
+.include code_bits.sp
 
 * supply: a bench supply with 0.5 Ohm source resistance, ramped in 1 us
 Vvdd vdds 0 pwl(0 0 1u {vdd})
@@ -44,17 +40,7 @@ Rc4 c4s c4 1k
 
 Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
 
-* 20 fF cap_cmim on each PH (3.6 um x 3.6 um: 19.4 fF area + 0.6 fF fringe at typical)
-XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
-XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
-XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
-XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
-XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
-XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
-XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
-XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
-XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
-XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+.include ph_loads.sp
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)
 + i(vvdd) v(xdut.xcore.n1) v(xdut.xcore.n6) v(xdut.xcore.n3)

@@ -29,11 +29,7 @@
 .param trel=10n
 * 30 ns of ring after release, then 60 ns of cycles: 30 at the slowest ring (0.5 GHz), 20 asked
 .param tstop=100n
-.param b0={floor(code/1)-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
+.include code_bits.sp
 
 * supply with 0.5 Ohm source resistance; DAC reference through 10 Ohm; 10 uA into each IBIAS pin
 Vvdd vdds 0 {vdd}
@@ -58,16 +54,7 @@ Rc4 c4s c4 1k
 
 * part 1: the macro, 20 fF cap_cmim on each PH (3.6 um x 3.6 um)
 Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
-XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
-XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
-XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
-XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
-XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
-XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
-XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
-XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
-XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
-XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+.include ph_loads.sp
 
 * part 2: the loop copy. The sink is off during the transient (the copy idles unloaded, which
 * keeps the first operating point easy: with 1 mA there it failed every homotopy at ss_cold,

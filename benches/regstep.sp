@@ -60,16 +60,7 @@ Rm3 m3s cm3 1k
 Rm4 m4s cm4 1k
 Xdut vddm 0 vref ibiasm rst cm0 cm1 cm2 cm3 cm4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring
 + shard_top
-XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
-XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
-XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
-XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
-XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
-XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
-XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
-XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
-XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
-XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+.include ph_loads.sp
 
 * parts 2 and 3: DAC and regulator on their own supply (0.5 Ohm), code pins step ca -> cb at tstep
 Vvdd2 vdd2s 0 {vdd}

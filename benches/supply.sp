@@ -10,11 +10,7 @@
 .param code=16
 .param vsup={vdd_min}
 .param trel=2n
-.param b0={floor(code/1)-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
+.include code_bits.sp
 
 Vvdd vdds 0 {vsup}
 Rvdd vdds vdd 0.5
@@ -36,17 +32,7 @@ Rc4 c4s c4 1k
 
 Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
 
-* 20 fF cap_cmim on each PH (3.6 um x 3.6 um: 19.4 fF area + 0.6 fF fringe at typical)
-XCl0 ph0 0 cap_cmim w=3.6u l=3.6u
-XCl1 ph1 0 cap_cmim w=3.6u l=3.6u
-XCl2 ph2 0 cap_cmim w=3.6u l=3.6u
-XCl3 ph3 0 cap_cmim w=3.6u l=3.6u
-XCl4 ph4 0 cap_cmim w=3.6u l=3.6u
-XCl5 ph5 0 cap_cmim w=3.6u l=3.6u
-XCl6 ph6 0 cap_cmim w=3.6u l=3.6u
-XCl7 ph7 0 cap_cmim w=3.6u l=3.6u
-XCl8 ph8 0 cap_cmim w=3.6u l=3.6u
-XCl9 ph9 0 cap_cmim w=3.6u l=3.6u
+.include ph_loads.sp
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
 

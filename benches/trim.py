@@ -61,6 +61,7 @@ def spiceinit(folder: str):
 def deck_for(code: int) -> str:
     text = open(TEMPLATE).read()
     text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
+    text = re.sub(r"^\.include (\w+\.sp)", f".include {ROOT}/benches/\\1", text, flags=re.M)
     text = re.sub(r"^\.param code=\d+", f".param code={code}", text, flags=re.M)
     title, rest = text.split("\n", 1)
     head = (f".include {os.environ['SIGNOFF_HEADER']}\n"
