@@ -177,7 +177,9 @@ each run's time from its folder's first and last file):
 | trim (5-6 runs of 52 ns) | 60-82 s |
 | pytest (tests/) | 7 s |
 
-The whole sign-off run: 771 s wall, 5769 s of CPU on 8 cores. More than half of a macro run's
+The whole sign-off run: 771 s wall, 5769 s of CPU on 8 cores. The whole `.ci/run` on a clean
+clone with an empty HOME: 768 s wall on 8 cores (pytest 6.5 s, the sign-off run 759 s), against
+the 30-45 minutes CI aims at. More than half of a macro run's
 CPU is the trim DAC (158 rppd segments and 62 transmission gates are evaluated at every step,
 static as they are): on an earlier core the mc deck took 12 s with ideal stand-ins for the DAC
 and the regulator, 15 s with the real regulator alone and 35 s with both (one thread).
