@@ -62,16 +62,7 @@ Xdcr vrr 0 cap_cmim w=80u l=80u
 Vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+50p} 0)
 Rrst rsts rst 1k
 Xcore ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rst vrr 0 shard_core
-XCp0 ph0 0 cap_cmim w=3.6u l=3.6u
-XCp1 ph1 0 cap_cmim w=3.6u l=3.6u
-XCp2 ph2 0 cap_cmim w=3.6u l=3.6u
-XCp3 ph3 0 cap_cmim w=3.6u l=3.6u
-XCp4 ph4 0 cap_cmim w=3.6u l=3.6u
-XCp5 ph5 0 cap_cmim w=3.6u l=3.6u
-XCp6 ph6 0 cap_cmim w=3.6u l=3.6u
-XCp7 ph7 0 cap_cmim w=3.6u l=3.6u
-XCp8 ph8 0 cap_cmim w=3.6u l=3.6u
-XCp9 ph9 0 cap_cmim w=3.6u l=3.6u
+.include ph_loads.sp
 
 * ------------------------------------------------------------------------------------------------
 * 2. the chain. Nodes by position: q0/qb0 is stage i, qm1 = q(i-1), qp1 = q(i+1), ...
