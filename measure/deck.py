@@ -8,6 +8,11 @@ of numbers and .params with + - * / and parentheses ({trel + 130n}); anything el
 Which statements run: the .control block's `tran` commands, and the .tran card when the deck has no
 control block, no `tran` command in it, or a `run` command. All of them must agree on tstop; a
 deck that runs transients of different lengths is refused (give --tstop).
+
+A deck that runs transients of different lengths and writes each into its own raw file is read by
+write_tstops(): each `write FILE` in the .control block takes the stop time of the last `tran`
+command or `run` (the .tran card) above it in the text. Branches and loops are not followed, so a
+run that an `if` block repeats longer still counts at the card's length, which the data then pass.
 """
 
 from __future__ import annotations
@@ -16,7 +21,7 @@ import ast
 import operator
 import re
 
-__all__ = ["DeckError", "spice_number", "deck_tstop"]
+__all__ = ["DeckError", "spice_number", "deck_tstop", "write_tstops"]
 
 
 class DeckError(Exception):
@@ -169,3 +174,63 @@ def deck_tstop(path) -> float:
     if not tstop > 0:
         raise DeckError(f"{path}: tstop {tstop} is not positive")
     return tstop
+
+
+def write_tstops(path) -> dict:
+    """{raw file name: tstop in s} of every `write` in the deck's .control block."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as fh:
+            text = fh.read()
+    except OSError as err:
+        raise DeckError(f"cannot read deck {path}: {err}") from None
+    lines = _logical_lines(text)
+    params = _params(lines)
+    cards = []
+    for line in lines:
+        words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
+        if words[0].lower() == ".tran":
+            cards.append(words)
+    card_tstop = None
+    if cards:
+        stops = set()
+        for words in cards:
+            if len(words) < 3:
+                raise DeckError(f"{path}: transient without TSTOP: {' '.join(words)!r}")
+            stops.add(_value(words[2], params))
+        if len(stops) != 1:
+            raise DeckError(f"{path}: .tran cards of different lengths")
+        card_tstop = stops.pop()
+
+    out = {}
+    tstop = None
+    in_control = False
+    for line in lines:
+        words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
+        head = words[0].lower()
+        if head == ".control":
+            in_control = True
+            continue
+        if head == ".endc":
+            in_control = False
+            continue
+        if not in_control:
+            continue
+        if head == "tran":
+            if len(words) < 3:
+                raise DeckError(f"{path}: transient without TSTOP: {' '.join(words)!r}")
+            tstop = _value(words[2], params)
+        elif head == "run":
+            if card_tstop is None:
+                raise DeckError(f"{path}: `run` with no .tran card")
+            tstop = card_tstop
+        elif head == "write" and len(words) >= 2:
+            name = words[1].rsplit("/", 1)[-1]
+            if tstop is None:
+                raise DeckError(f"{path}: {name} is written before any transient")
+            if name in out and out[name] != tstop:
+                raise DeckError(f"{path}: {name} is written by transients of different lengths")
+            out[name] = tstop
+    for name, value in out.items():
+        if not value > 0:
+            raise DeckError(f"{path}: tstop {value} of {name} is not positive")
+    return out

@@ -1,10 +1,11 @@
 """Synthetic ring runs of known phase, written as ngspice raw files, for the measure/ tests.
 
-A case (tests/cases/NAME.json) describes a run; build() turns it into sampled vectors and
-write_run() writes them as the bench would leave them: a raw file in ngspice's format (binary or
-ASCII, written here independently of measure/rawfile.py, after the layout ngspice-45 writes) and a
-deck run.sp whose .tran gives tstop. A case may be "damaged" after writing (truncated, garbled,
-missing a vector, ending early) to test the failures.
+A case (tests/cases/NAME.json) describes a run, or under "runs" the runs of a bench that writes
+several raw files (supply: lo and hi; lock: powerup and lock); build() turns a run into sampled
+vectors and write_run() writes them as the bench would leave them: a raw file per run in ngspice's
+format (binary or ASCII, written here independently of measure/rawfile.py, after the layout
+ngspice-45 writes) and a deck run.sp that gives each run's tstop. A run may be "damaged" after
+writing (truncated, garbled, missing a vector, ending early) or left "absent" to test the failures.
 
 Waveforms are piecewise linear and every corner is a sample, so linear interpolation between
 samples is exact and every crossing lands where the case puts it:
@@ -40,14 +41,25 @@ def case_names():
 
 
 def load_case(name: str) -> dict:
+    """A case; one with a "base" takes the base's keys, and each of its runs the base run's keys,
+    that it does not give itself."""
     case = json.loads((CASES / f"{name}.json").read_text())
     if "base" in case:
         base = load_case(case["base"])
         merged = {**base, **{k: v for k, v in case.items() if k != "base"}}
+        if "runs" in base and "runs" in case:
+            merged["runs"] = {key: {**run, **case["runs"].get(key, {})}
+                              for key, run in base["runs"].items()}
         merged["name"] = name
         return merged
     case["name"] = name
     return case
+
+
+def run_of(case: dict, key: str) -> dict:
+    """One run of a case with several (supply: lo, hi; lock: powerup, lock), the case's own keys
+    under the run's."""
+    return {**{k: v for k, v in case.items() if k != "runs"}, **case["runs"][key]}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -245,7 +257,11 @@ def write_raw(path, vec: dict, fmt: str = "binary", **kw) -> Path:
     return path
 
 
-RAW_NAMES = {"lock": ["lock.raw"], "mc": ["mc.raw"], "supply": ["supply_lo.raw", "supply_hi.raw"]}
+RAW_NAMES = {"lock": {"powerup": "lock_powerup.raw", "lock": "lock.raw"},
+             "mc": {None: "mc.raw"},
+             "supply": {"lo": "supply_lo.raw", "hi": "supply_hi.raw"}}
+# the power-up run of the lock bench writes no taps and no supply current
+POWERUP_VECTORS = ["time", "v(vring)", "v(vdd)", "v(rst)"]
 
 
 def _damage(path: Path, vec: dict, fmt: str, damage: dict):
@@ -284,30 +300,29 @@ def write_run(case: dict, folder, fmt: str = "binary") -> dict:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
-    bench = case["bench"]
-    if bench == "supply":
-        for key, fname in (("lo", "supply_lo.raw"), ("hi", "supply_hi.raw")):
-            run = {**{k: v for k, v in case.items() if k != "runs"}, **case["runs"][key]}
-            if run.get("absent"):
-                continue
-            vec = build(case, run)
-            paths[key] = write_raw(folder / fname, vec, fmt)
-            if run.get("damage"):
-                _damage(paths[key], vec, fmt, run["damage"])
-    else:
-        vec = build(case)
-        fname = RAW_NAMES[bench][0]
-        paths["raw"] = write_raw(folder / fname, vec, fmt)
-        if case.get("damage"):
-            _damage(paths["raw"], vec, fmt, case["damage"])
+    for key, fname in RAW_NAMES[case["bench"]].items():
+        run = case if key is None else run_of(case, key)
+        if run.get("absent"):
+            continue
+        vec = build(case, run)
+        if key == "powerup":
+            vec = {k: v for k, v in vec.items() if k in POWERUP_VECTORS}
+        paths[key or "raw"] = write_raw(folder / fname, vec, fmt)
+        if run.get("damage"):
+            _damage(paths[key or "raw"], vec, fmt, run["damage"])
     deck = folder / "run.sp"
     deck.write_text("\n".join(case["deck"]) + "\n")
     paths["deck"] = deck
     return paths
 
 
+def ring_run(case: dict) -> dict:
+    """The run that holds the ring: the lock run of a lock case, the case itself for mc."""
+    return run_of(case, "lock") if case["bench"] == "lock" else case
+
+
 def expected_offsets(case: dict, run: dict | None = None):
     """(cycle starts, x_k(j)) exactly as built, for checks computed from the construction."""
-    run = run or case
+    run = run or ring_run(case)
     c = cycle_starts(run["ring"], run["tstop_ns"] * NS)
     return c, offsets(run["ring"], c.size - 1)

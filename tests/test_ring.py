@@ -13,7 +13,7 @@ import synth
 from conftest import ROOT, parse_figures, printed_tolerance, run_ngspice
 from measure import ring
 from measure.crossings import falling_crossings, rising_crossings, window_mean
-from measure.deck import DeckError, deck_tstop, spice_number
+from measure.deck import DeckError, deck_tstop, spice_number, write_tstops
 
 RING_CASES = [n for n in synth.case_names() if synth.load_case(n)["bench"] in ("lock", "mc")]
 RUNS = [(n, f) for n in RING_CASES for f in synth.load_case(n).get("formats", ["binary", "ascii"])]
@@ -23,7 +23,7 @@ NS = 1e-9
 def construction_phase_errors(case):
     """Phase errors of the last 20 complete cycles, straight from the case's construction."""
     c, x = synth.expected_offsets(case)
-    complete = int(np.count_nonzero(c[1:] <= case["tstop_ns"] * NS))
+    complete = int(np.count_nonzero(c[1:] <= synth.ring_run(case)["tstop_ns"] * NS))
     last = x[complete - 20:complete]
     return np.mean(last - last.mean(axis=1, keepdims=True), axis=0)
 
@@ -78,22 +78,23 @@ def test_mc_figures_in_order(case_run, run_post):
 
 
 # ------------------------------------------------------------------------------------------------
-# The analysis at full precision, and what each review finding's case would have caught
+# The analysis at full precision, and the faults each case is built to catch
 
 def analysed(name):
     case = synth.load_case(name)
-    v = synth.build(case)
+    v = synth.build(case, synth.ring_run(case))
     res = ring.analyse(v["time"], [v[f"v(ph{k})"] for k in range(10)], v["v(vring)"],
                        v["v(rst)"], v["v(vdd)"])
     return case, res
 
 
 @pytest.mark.parametrize("name", ["lock_equal", "lock_stuck", "mc_unequal", "mc_ringdown",
-                                  "mc_never", "mc_jitter", "mc_cycles_40"])
+                                  "mc_never", "mc_jitter", "mc_cycles_40", "mc_ph0_early",
+                                  "mc_ph0_late"])
 def test_full_precision(name):
     case, res = analysed(name)
     expect = case["expect"]
-    assert abs(res.t_release - case["release_ns"] * NS) < 1e-18
+    assert abs(res.t_release - synth.ring_run(case)["release_ns"] * NS) < 1e-18
     if "lock_cycle" in expect:
         assert res.lock_cycle == expect["lock_cycle"]
     if "lock_ns" in expect.get("figures", {}):
@@ -108,14 +109,14 @@ def test_full_precision(name):
             assert abs(res.phase_err_deg[k] - expect["figures"][key]) < 1e-6
 
 
-def test_r4_max_is_the_largest_magnitude():
+def test_max_is_the_largest_magnitude():
     _, res = analysed("mc_unequal")
     assert abs(res.phase_err_max_deg - 2.0) < 1e-9
     # the faulty signed maximum would have passed 1.5 deg with 0.222
     assert abs(np.max(res.phase_err_deg) - 2 / 9) < 1e-9
 
 
-def test_r1_figures_from_the_last_cycles_not_after_lock():
+def test_figures_from_the_last_cycles_not_after_lock():
     case, res = analysed("mc_ringdown")
     # errors averaged over the 20 cycles right after lock still carry tap 7's tail
     x = res.offset_deg[res.lock_cycle:res.lock_cycle + 20]
@@ -124,14 +125,38 @@ def test_r1_figures_from_the_last_cycles_not_after_lock():
     assert abs(res.phase_err_deg[7] - (-0.2)) < 1e-6
 
 
-def test_r7_only_the_12_degree_rule_stops_a_parked_tap():
+def test_only_the_12_degree_rule_stops_a_parked_tap():
     _, res = analysed("lock_stuck")
     x = res.offset_deg
     final = x[-10:].mean(axis=0)
     assert np.all(res.ordered)
     assert np.all(np.abs(x - final) <= 2.0)       # cyclic order and stability alone: "locked"
     assert np.max(np.abs(x[:, 4])) == pytest.approx(15.0, abs=1e-6)
+    # with the mean removed the parked tap is still 13.5 deg out
+    assert np.max(np.abs(res.error_deg[:, 4])) == pytest.approx(13.5, abs=1e-6)
     assert not res.locked
+
+
+@pytest.mark.parametrize("name,sign", [("mc_ph0_early", 1), ("mc_ph0_late", -1)])
+def test_window_is_judged_with_the_mean_removed(name, sign):
+    _, res = analysed(name)
+    steady = slice(res.lock_cycle, None)
+    # counted from PH0, PH4 sits 12.7 deg out; from the ten-tap mean every tap is within 8 deg
+    assert np.allclose(res.offset_deg[steady, 4], -12.7 * sign, atol=1e-6)
+    assert np.max(np.abs(res.error_deg[steady])) == pytest.approx(7.8, abs=1e-6)
+    assert res.error_deg[-1, 0] == pytest.approx(4.9 * sign, abs=1e-6)
+    assert res.locked and res.lock_cycle == 2
+
+
+def test_settling_is_judged_from_ph0_not_from_the_mean():
+    # a settling rule on the mean-removed errors would differ as soon as the ten-tap mean moves:
+    # in mc_ringdown, tap 3's tail moves it, and that rule would lock three cycles earlier
+    _, res = analysed("mc_ringdown")
+    u = res.error_deg
+    final = u[-10:].mean(axis=0)
+    good = np.all(np.abs(u - final) <= 2.0, axis=1) & np.all(np.abs(u) <= 12.0, axis=1)
+    assert int(np.nonzero(~good)[0][-1] + 1) == 26
+    assert res.lock_cycle == 29
 
 
 def test_jitter_needs_each_cycles_own_period():
@@ -277,6 +302,57 @@ def test_deck_tstop_refused(tmp_path, deck, msg):
         deck_tstop(path)
 
 
+@pytest.mark.parametrize("deck,writes", [
+    ("* t\n.control\ntran 1n 2u\nwrite a.raw v(x)\ntran 10p 170n\nwrite b.raw v(x)\n.endc\n",
+     {"a.raw": 2e-6, "b.raw": 170e-9}),
+    ("* t\n.param trel=2n tpost=160n\n.tran 10p {trel + tpost}\n.control\ntran 1n 2u\n"
+     "write up.raw v(x)\nreset\nrun\nif 1\n  reset\n  run\nend\nwrite lock.raw v(x)\n.endc\n",
+     {"up.raw": 2e-6, "lock.raw": 162e-9}),
+    ("* t\n.tran 1p 10n\n.control\nrun\nwrite ./out/x.raw v(a)\nwrite x2.raw\n.endc\n",
+     {"x.raw": 10e-9, "x2.raw": 10e-9}),
+])
+def test_write_tstops(tmp_path, deck, writes):
+    path = tmp_path / "run.sp"
+    path.write_text(deck)
+    assert write_tstops(path) == pytest.approx(writes, rel=1e-15)
+
+
+@pytest.mark.parametrize("deck,msg", [
+    ("* t\n.control\nwrite a.raw\ntran 1n 2u\n.endc\n", "before any transient"),
+    ("* t\n.control\nop\nrun\nwrite a.raw\n.endc\n", "no .tran card"),
+    ("* t\n.control\ntran 1n 2u\nwrite a.raw\ntran 1n 3u\nwrite a.raw\n.endc\n",
+     "different lengths"),
+    ("* t\n.control\ntran 1n {x}\nwrite a.raw\n.endc\n", "give --tstop"),
+])
+def test_write_tstops_refused(tmp_path, deck, msg):
+    path = tmp_path / "run.sp"
+    path.write_text(deck)
+    with pytest.raises(DeckError, match=msg):
+        write_tstops(path)
+
+
+def test_lock_deck_must_write_both_runs(case_run, run_post):
+    case, folder = case_run("lock_equal")
+    deck = [line for line in case["deck"] if not line.startswith("write lock_powerup.raw")]
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    status, out, err = run_post("lock", folder)
+    assert status == 1 and out == "" and "does not write lock_powerup.raw" in err
+
+
+def test_lock_paths_and_stop_times_as_options(case_run, monkeypatch, capsys):
+    _, folder = case_run("lock_equal")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    from measure import lock
+    files = ["--raw", str(folder / "lock.raw"), "--powerup-raw", str(folder / "lock_powerup.raw")]
+    assert lock.main(files + ["--deck", str(folder / "run.sp")]) == 0
+    assert parse_figures(capsys.readouterr().out)["rail_settle_ns"][0] == pytest.approx(50.0)
+    assert lock.main(files + ["--tstop", "132n", "--powerup-tstop", "0.4u"]) == 0
+    assert parse_figures(capsys.readouterr().out)["lock_ns"][0] == pytest.approx(15.3)
+    assert lock.main(files + ["--tstop", "132n", "--powerup-tstop", "0.5u"]) == 1
+    cap = capsys.readouterr()
+    assert cap.out == "" and "lock_powerup.raw: run ends at 4e-07 s, short of tstop" in cap.err
+
+
 def test_missing_deck_fails_and_prints_nothing(case_run, run_post):
     _, folder = case_run("mc_unequal")
     (folder / "run.sp").unlink()
@@ -306,38 +382,57 @@ def test_explicit_paths_without_signoff_dir(case_run, monkeypatch, capsys):
 # ------------------------------------------------------------------------------------------------
 # A run that ngspice writes: ten pulse sources with known delays, through the real raw format
 
-def pulse_deck(release_ns, tstop_ns, lock: bool, late_ps6=2.0):
+def pulse_deck(release_ns, tstop_ns, late_ps6=2.0):
+    """The mc bench's form: one run from the operating point, RST released at release_ns."""
     start = release_ns + 0.3
     taps = []
     for k in range(10):
         td = start * 1e3 + 50.0 * k - 10.0 + (late_ps6 if k == 6 else 0.0)   # ps; crossing at td+10
         taps.append(f"Vph{k} ph{k} 0 pulse(0 0.8 {td:.3f}p 20p 20p 230p 500p)")
-    if lock:
-        supplies = [
-            "Vvdd vdd 0 pwl(0 0 200n 1.2)",
-            "Rload vdd 0 400",
-            "Vvring vring 0 pwl(0 0 150n 0.84 250n 0.80)",
-            f"Vrst rst 0 pwl(0 0 200n 1.2 {release_ns * 1e3 - 25:.3f}p 1.2 "
-            f"{release_ns * 1e3 + 25:.3f}p 0)"]
-        save = "i(vvdd)"
-        name = "lock.raw"
-    else:
-        supplies = ["Vvdd vdd 0 1.2", "Vvring vring 0 0.8",
-                    f"Vrst rst 0 pwl(0 1.2 {release_ns * 1e3 - 25:.3f}p 1.2 "
-                    f"{release_ns * 1e3 + 25:.3f}p 0)"]
-        save = ""
-        name = "mc.raw"
+    supplies = ["Vvdd vdd 0 1.2", "Vvring vring 0 0.8",
+                f"Vrst rst 0 pwl(0 1.2 {release_ns * 1e3 - 25:.3f}p 1.2 "
+                f"{release_ns * 1e3 + 25:.3f}p 0)"]
     vecs = " ".join(f"v(ph{k})" for k in range(10))
     return "\n".join(["* ten pulse sources standing in for the taps"] + taps + supplies + [
         f".tran 50p {tstop_ns}n",   # TSTEP is also the largest step; the ramps set breakpoints
         ".control", "set num_threads=1", "run",
-        f"write {name} {vecs} v(vring) v(rst) v(vdd) {save}",
+        f"write mc.raw {vecs} v(vring) v(rst) v(vdd)",
+        ".endc", ".end"]) + "\n"
+
+
+def lock_pulse_deck(late_ps6=2.0):
+    """The lock bench's form: a power-up with RST high (VDD to 1.2 V in 200 ns, VRING over to
+    0.84 V at 150 ns and back to 0.80 V at 250 ns), then, by alterparam, a run from the operating
+    point with RST released at 2 ns and the taps from 2.3 ns."""
+    taps = []
+    for k in range(10):
+        late = late_ps6 if k == 6 else 0.0
+        taps.append(f"Vph{k} ph{k} 0 pulse(0 0.8 {{trel + 0.3n + {50 * k - 10 + late:.3f}p}} "
+                    "20p 20p 230p 500p)")
+    return "\n".join([
+        "* ten pulse sources standing in for the taps, after a power-up",
+        ".param powerup=1",
+        ".param trel={2n + powerup}",
+        ".param tramp={1p + powerup*200n}"] + taps + [
+        "Vvdd vdd 0 pwl(0 {1.2*(1-powerup)} {tramp} 1.2)",
+        "Rload vdd 0 400",
+        "Vvring vring 0 pwl(0 {0.8*(1-powerup)} {0.75*tramp} {0.8+0.04*powerup} {1.25*tramp} 0.8)",
+        "Vrst rst 0 pwl(0 {1.2*(1-powerup)} {tramp} 1.2 {trel-25p} 1.2 {trel+25p} 0)",
+        ".tran 50p 132n",
+        ".control", "set num_threads=1",
+        "tran 1n 400n",
+        "write lock_powerup.raw v(vring) v(vdd) v(rst)",
+        "alterparam powerup=0",
+        "reset",
+        "run",
+        "write lock.raw " + " ".join(f"v(ph{k})" for k in range(10))
+        + " v(vring) v(rst) v(vdd) i(vvdd)",
         ".endc", ".end"]) + "\n"
 
 
 @pytest.mark.parametrize("fmt", ["binary", "ascii"])
 def test_ngspice_written_mc_run(tmp_path, fmt, run_post):
-    deck = pulse_deck(2.0, 132, lock=False)
+    deck = pulse_deck(2.0, 132)
     if fmt == "ascii":
         deck = deck.replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
     (tmp_path / "run.sp").write_text(deck)
@@ -356,7 +451,7 @@ def test_ngspice_written_mc_run(tmp_path, fmt, run_post):
 
 
 def test_ngspice_written_lock_run(tmp_path, run_post):
-    (tmp_path / "run.sp").write_text(pulse_deck(400.0, 530, lock=True))
+    (tmp_path / "run.sp").write_text(lock_pulse_deck())
     run_ngspice(tmp_path / "run.sp")
     status, out, err = run_post("lock", tmp_path)
     assert status == 0, err
@@ -407,14 +502,13 @@ def test_dispatch_finds_a_new_module_by_name(tmp_path, monkeypatch, capsys):
     sys.modules.pop("measure.probe", None)
 
 
-def test_supply_current_vector_is_an_option(tmp_path, run_post):
-    case = synth.load_case("lock_equal")
-    vec = synth.build(case)
+def test_supply_current_vector_is_an_option(case_run, run_post):
+    case, folder = case_run("lock_equal")
+    vec = synth.build(case, synth.run_of(case, "lock"))
     vec = {("vsup#branch" if k == "i(vvdd)" else k): v for k, v in vec.items()}
-    synth.write_raw(tmp_path / "lock.raw", vec, "binary")
-    (tmp_path / "run.sp").write_text("\n".join(case["deck"]) + "\n")
-    status, out, err = run_post("lock", tmp_path)
+    synth.write_raw(folder / "lock.raw", vec, "binary")
+    status, out, err = run_post("lock", folder)
     assert status == 1 and out == "" and "missing vector(s) i(vvdd)" in err
-    status, out, err = run_post("lock", tmp_path, "--supply-current", "i(vsup)")
+    status, out, err = run_post("lock", folder, "--supply-current", "i(vsup)")
     assert status == 0, err
     assert parse_figures(out)["power_mw"][0] == pytest.approx(3.72, abs=printed_tolerance(4))
