@@ -3,10 +3,10 @@
 *    high; RST falls at trel through 1 kOhm with a 50 ps edge. The ring's VRING current is the pass
 *    device's channel current (ids of Xdut.Xreg.XMp; nothing else draws DC from vring, and the
 *    decap and Miller currents average out at steady state):
-*      iload_reset_ma  average over the last 5 ns before release (static, ring held);
-*      iload_ma        average over a whole number (>= 20 asked, about 30 at the slowest ring) of
-*                      ring cycles: from the first to the last rising crossing of PH0 at VRING/2
-*                      after 40 ns, i.e. after the ring has run 30 ns.
+*      iload_reset_ma  average over the reset operating point before release (static, ring held);
+*      iload_ma        average over a whole number (>= 20) of ring cycles: from the first to the
+*                      last rising crossing of PH0 at VRING/2 after tstart, i.e. after the ring has
+*                      run 30 ns.
 *    The rail's drift over the window (vring_drift_mv) shows how far the decap's charge biases it:
 *    1 mV over the window on 15 pF is under 1 uA.
 * 2. Loop. A separate shard_reg (its own shard_dac on the same code pins, so its vset node has the
@@ -26,9 +26,13 @@
 .include ../spice/shard_top.sp
 
 .param code=16
-.param trel=10n
-* 30 ns of ring after release, then 60 ns of cycles: 30 at the slowest ring (0.5 GHz), 20 asked
-.param tstop=100n
+.param trel=2n
+* 30 ns of ring after release, then 20 cycles and 2 spare at the slowest ring (0.536 GHz at
+* ss_cold, code 0): tstop = tstart + 22 periods there. The rail recovers from the release with a
+* tail of about 30 ns (the reset state draws more than the running ring), and the running current
+* follows it: a start 20 ns after release read 0.5 % high at tt, code 31.
+.param tstart={trel + 30n}
+.param tstop=74n
 .include code_bits.sp
 
 * supply with 0.5 Ohm source resistance; DAC reference through 10 Ohm; 10 uA into each IBIAS pin
@@ -68,9 +72,19 @@ Bload vr2 0 I = v(niset) * tanh(v(vr2)/0.05)
 Lbrk vr2 fb2 1e6
 Cbrk fb2 inj 1
 Vinj inj 0 dc 0 ac 1
+* the window's start as a node the control section can read
+Vtstart ntstart 0 {tstart}
+
+* 1 TOhm from every node to ground. Without it the copy's operating point at ss_cold, code 0
+* failed every homotopy (singular matrix in the DAC string) with a sink of 0.7476 mA and converged
+* with 0.7449 mA; with it both converge to the same point.
+.option rshunt=1e12
 
 .save v(vring) v(ph0) v(xdut.vset) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(fb2) v(vset2)
-* 5 ps print step (the largest step): the running current agrees with a 1 ps run within 0.02%
++ v(ntstart)
+* 5 ps print step (the largest step): the running current agrees with a 1 ps run within 0.02%.
+* At 10 ps a third of the steps were rejected, and a nanosecond of ring cost as many iterations
+* (tt, code 31).
 .tran 5p {tstop}
 
 .control
@@ -84,28 +98,30 @@ if abs(vr0 - vs0) > 0.02
   echo "ERROR: the starting operating point is off: vring $&vr0 V, vset $&vs0 V"
   set ok = 0
 end
-* reset-state current: the last 5 ns before release
+* reset-state current: the operating point before release
 let irst = -1
-meas tran irst avg ip from=4n to=9.9n
+meas tran irst avg ip from=0.1n to=1.9n
 if irst <= 0
   echo "ERROR: reset-state current not measured"
   set ok = 0
 end
 * running current over whole ring cycles
+let tw = v(ntstart)[0]
+let tend = time[length(time)-1]
 let vrm = -1
-meas tran vrm avg v(vring) from=40n to=95n
+meas tran vrm avg v(vring) from=$&tw to=$&tend
 let vh = vrm/2
 let t1 = -1
-meas tran t1 when v(ph0)=$&vh rise=1 td=40n
+meas tran t1 when v(ph0)=$&vh rise=1 td=$&tw
 let t2 = -1
-meas tran t2 when v(ph0)=$&vh rise=2 td=40n
-* the window: first to last rising crossing of PH0 after 40 ns, a whole number of cycles
+meas tran t2 when v(ph0)=$&vh rise=2 td=$&tw
+* the window: first to last rising crossing of PH0 after tstart, a whole number of cycles
 let ta = -1
 let tb = -1
 let ncyc = 0
 if (vrm > 0) & (t1 > 0) & (t2 > t1)
-  meas tran ta when v(ph0)=$&vh rise=1 td=40n
-  meas tran tb when v(ph0)=$&vh rise=LAST td=40n
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tw
+  meas tran tb when v(ph0)=$&vh rise=LAST td=$&tw
   let ncyc = floor((tb - ta)/(t2 - t1) + 0.5)
 end
 if ncyc < 20
