@@ -1,8 +1,8 @@
 * regstep: the regulator's code-step settling and its line regulation, at the corner.
 * 1. Load. shard_top on transistors (as in regloop), from its operating point with RST high, RST
-*    released at 10 ns; the ring's running current is the pass device's average channel current over
-*    a whole number (>= 20) of PH0 cycles starting at least 30 ns after release, with the rail's mean
-*    over the same cycles. Run once at code 0 and once at code 31 (alterparam cm).
+*    released at trel; the ring's running current is the pass device's average channel current over
+*    a whole number (>= 20) of PH0 cycles starting at tstart, 30 ns after release, with the rail's
+*    mean over the same cycles. Run once at code 0 and once at code 31 (alterparam cm).
 * 2. Step. shard_dac + shard_reg (fb tied to vring, as in shard_top) on their own supply, the
 *    macro's supply now off (mon = 0, so the idle macro costs nothing). The load is a resistor drawn
 *    from part 1 so that it takes the ring's running current at the final code: 0 -> 31 with
@@ -22,6 +22,11 @@
 * macro on (1) or off (0); macro code; step codes from ca to cb; load resistor and DC sink
 .param mon=1 cm=0 ca=0 cb=31 rl=1e12 il=0
 .param tstep=20n
+* part 1: 30 ns of ring after release (the rail's recovery, see regloop), then 20 cycles and 2
+* spare at the slowest ring (0.536 GHz at ss_cold, code 0): tstop = tstart + 22 periods there
+.param trel=2n
+.param tstart={trel + 30n}
+.param tstop=74n
 .param m0={floor(cm/1)-2*floor(cm/2)}
 .param m1={floor(cm/2)-2*floor(cm/4)}
 .param m2={floor(cm/4)-2*floor(cm/8)}
@@ -46,7 +51,7 @@ Rvref vrefs vref 10
 Vvddm vddms 0 {vdd*mon}
 Rvddm vddms vddm 0.5
 Ibiasm vddm ibiasm {ibias*mon}
-Vrst rsts 0 pwl(0 {vdd*mon} 10n {vdd*mon} 10.05n 0)
+Vrst rsts 0 pwl(0 {vdd*mon} {trel} {vdd*mon} {trel+50p} 0)
 Rrst rsts rst 1k
 Vm0 m0s 0 {vdd*mon*m0}
 Vm1 m1s 0 {vdd*mon*m1}
@@ -83,11 +88,14 @@ Rload vr2 0 {rl}
 * 0 V so the operating point converges (an ideal sink with the DAC in front failed at ss_cold)
 Viset niset 0 dc {il}
 Bsink vr2 0 I = v(niset) * tanh(v(vr2)/0.05)
-* the ends of the supply range, as nodes the control section can read
+* the ends of the supply range and the window's start, as nodes the control section can read
 Vvmin nvmin 0 {vdd_min}
 Vvmax nvmax 0 {vdd_max}
+Vtstart ntstart 0 {tstart}
 
-.save v(vring) v(ph0) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(nvmin) v(nvmax)
+.save v(vring) v(ph0) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(nvmin) v(nvmax) v(ntstart)
+* part 1's runs (`run`), at the 5 ps step of regloop
+.tran 5p {tstop}
 
 .control
 set ok = 1
@@ -95,22 +103,24 @@ set ok = 1
 * code 0
 alterparam cm = 0
 reset
-tran 5p 100n
+run
 let ip = @n.xdut.xreg.xmp.nsg13_lv_pmos[ids]
+let tw = v(ntstart)[0]
+let tend = time[length(time)-1]
 let vrm = -1
-meas tran vrm avg v(vring) from=40n to=95n
+meas tran vrm avg v(vring) from=$&tw to=$&tend
 let vh = vrm/2
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ph0)=$&vh rise=1 td=40n
-meas tran t2 when v(ph0)=$&vh rise=2 td=40n
-* the window: first to last rising crossing of PH0 after 40 ns, a whole number of cycles
+meas tran t1 when v(ph0)=$&vh rise=1 td=$&tw
+meas tran t2 when v(ph0)=$&vh rise=2 td=$&tw
+* the window: first to last rising crossing of PH0 after tstart, a whole number of cycles
 let ta = -1
 let tb = -1
 let ncyc = 0
 if (vrm > 0) & (t1 > 0) & (t2 > t1)
-  meas tran ta when v(ph0)=$&vh rise=1 td=40n
-  meas tran tb when v(ph0)=$&vh rise=LAST td=40n
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tw
+  meas tran tb when v(ph0)=$&vh rise=LAST td=$&tw
   let ncyc = floor((tb - ta)/(t2 - t1) + 0.5)
 end
 if ncyc < 20
@@ -135,22 +145,24 @@ end
 * code 31
 alterparam cm = 31
 reset
-tran 5p 100n
+run
 let ip = @n.xdut.xreg.xmp.nsg13_lv_pmos[ids]
+let tw = v(ntstart)[0]
+let tend = time[length(time)-1]
 let vrm = -1
-meas tran vrm avg v(vring) from=40n to=95n
+meas tran vrm avg v(vring) from=$&tw to=$&tend
 let vh = vrm/2
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ph0)=$&vh rise=1 td=40n
-meas tran t2 when v(ph0)=$&vh rise=2 td=40n
-* the window: first to last rising crossing of PH0 after 40 ns, a whole number of cycles
+meas tran t1 when v(ph0)=$&vh rise=1 td=$&tw
+meas tran t2 when v(ph0)=$&vh rise=2 td=$&tw
+* the window: first to last rising crossing of PH0 after tstart, a whole number of cycles
 let ta = -1
 let tb = -1
 let ncyc = 0
 if (vrm > 0) & (t1 > 0) & (t2 > t1)
-  meas tran ta when v(ph0)=$&vh rise=1 td=40n
-  meas tran tb when v(ph0)=$&vh rise=LAST td=40n
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tw
+  meas tran tb when v(ph0)=$&vh rise=LAST td=$&tw
   let ncyc = floor((tb - ta)/(t2 - t1) + 0.5)
 end
 if ncyc < 20
