@@ -1,6 +1,6 @@
 * supply: the SHARD macro at a fixed trim code `code`, at VDD = vdd_min and then vdd_max in one run
 * (alterparam). Each run starts from the operating point with RST high, releases RST at 2 ns and
-* runs to 102 ns; the post script (measure/) takes the frequency from the last 40 ns of the ten
+* runs to tstop; the post script (measure/) takes the frequency from the last 10 ns of the ten
 * taps and prints freq_lo_ghz, freq_hi_ghz and dfreq_pct = |f_hi - f_lo| / f_lo x 100.
 * The code pins and RST are VDD-level logic and follow the supply of each run.
 .include ../spice/shard_ring.sp
@@ -10,6 +10,11 @@
 .param code=16
 .param vsup={vdd_min}
 .param trel=2n
+* The window starts 60 ns after release: the rail recovers from the release with a tail of about
+* 30 ns, differently at the two supplies. From a window 30 ns after release dfreq_pct read 0.076
+* higher at tt, code 31; from 60 ns on it moves by 0.002 at tt and by 0.013 at ss_cold, code 0,
+* where the rail is still settling at 100 ns.
+.param tstop={trel + 70n}
 .include code_bits.sp
 
 Vvdd vdds 0 {vsup}
@@ -35,18 +40,24 @@ Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 .include ph_loads.sp
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
+.tran 10p {tstop}
 
 .control
-tran 10p 102n
+run
 write supply_lo.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
-meas tran vring_lo_v avg v(vring) from=62n to=102n
+* VRING over the frequency's window, the last 10 ns
+let tend = time[length(time)-1]
+let tw = tend - 10n
+meas tran vring_lo_v avg v(vring) from=$&tw to=$&tend
 * kept as a variable: the next run opens a new plot
 set vlo = "$&vring_lo_v"
 alterparam vsup = vdd_max
 reset
-tran 10p 102n
+run
 write supply_hi.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring)
-meas tran vring_hi_v avg v(vring) from=62n to=102n
+let tend = time[length(time)-1]
+let tw = tend - 10n
+meas tran vring_hi_v avg v(vring) from=$&tw to=$&tend
 let dvring_mv = 1000*(vring_hi_v - $vlo)
 echo "dvring_mv = $&dvring_mv"
 .endc

@@ -1,14 +1,15 @@
 """`python3 -m measure supply`: ring frequency at the two ends of the VDD range.
 
 The deck runs the same circuit at VDD = vdd_min and vdd_max (alterparam) and writes supply_lo.raw
-and supply_hi.raw, each holding time, v(ph0)..v(ph9), v(vring). In each, over the last 40 ns of
+and supply_hi.raw, each holding time, v(ph0)..v(ph9), v(vring). In each, over the last 10 ns of
 the run, every tap's rising crossings of VRING/2 give its mean period,
 
     T_k = (t_last - t_first) / (n_k - 1),
 
 f = 1 / T_0 (PH0), and every other tap must agree: |T_k / T_0 - 1| <= 0.1 %, else the taps do
 not run at one frequency and the script fails. The crossings must span the window to within two
-periods at each end (a ring that stops inside the window fails too).
+periods at each end (a ring that stops inside the window fails too). The deck places the window:
+it must start late enough after release for the rail to have recovered.
 
 Prints freq_lo_ghz, freq_hi_ghz, dfreq_pct = |f_hi - f_lo| / f_lo x 100.
 """
@@ -25,7 +26,7 @@ from .cli import MeasureError
 from .crossings import rising_crossings
 from .ring import TAP_VECTORS
 
-WINDOW_S = 40e-9
+WINDOW_S = 10e-9
 PERIOD_AGREEMENT = 1e-3
 SPAN_PERIODS = 2.0
 VECTORS = ["time"] + TAP_VECTORS + ["v(vring)"]

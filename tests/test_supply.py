@@ -50,11 +50,11 @@ def test_cross_check_threshold_is_a_tenth_of_a_percent():
         ring_frequency(*vectors("supply_disagree", "hi"))
 
 
-def test_window_is_the_last_40_ns():
+def test_window_is_the_last_10_ns():
     t, taps, vring = vectors("supply_ok", "lo")
-    # slow the first 20 ns down: the last 40 ns of a 60 ns run do not see it
-    early = t < 20e-9
+    # stop the taps for the first 45 ns: the last 10 ns of a 60 ns run do not see it
+    early = t < 45e-9
     stretched = [np.where(early, 0.0, v) for v in taps]
     assert ring_frequency(t, stretched, vring) == pytest.approx(2.0e9, rel=1e-12)
-    with pytest.raises(MeasureError, match="shorter than the 40 ns window"):
-        ring_frequency(t[t < 30e-9], [v[t < 30e-9] for v in taps], vring[t < 30e-9])
+    with pytest.raises(MeasureError, match="shorter than the 10 ns window"):
+        ring_frequency(t[t < 8e-9], [v[t < 8e-9] for v in taps], vring[t < 8e-9])

@@ -20,7 +20,7 @@ the printed output, and to 1e-6 deg / 1e-6 ns on the analysis itself.
 |---|---|
 | test_rawfile.py | the reader against files ngspice writes at test time from an RC deck (binary and ASCII agree to 1e-14; v(b) is the RC step response; i(v1) is the resistor current; a file holding an AC plot (complex, 1/(1+jwRC) to 1e-9) and a transient plot; names found as `v(b)`, `B`, `i(v1)`, `v1#branch`; the ngspice file cut short is refused), and against damaged synthetic files: fewer points than the header says, a partial last point (binary, ASCII), an ASCII number cut off, nine garbled headers (count, variable count both ways, variable index, variable line, flags, missing field, key, title), a garbled `Binary:`, a garbled ASCII value and point index, NaN, +inf, -inf, time going backwards, bytes after the data, an empty file, a deck, a missing file |
 | test_ring.py | `measure lock` and `measure mc` on every ring case below, binary and ASCII, through `main(argv)` with SIGNOFF_DIR set; figure order; the analysis at full precision; the faults the cases are built for (the signed maximum, figures straight after lock, a parked tap, a window judged from PH0, settling judged from the mean); release faults; rail settling (from above, from below, settled before VDD reaches 90 %, unsettled at the end of the power-up, a power-up shorter than 100 ns); crossings with a moving threshold and a sample on the threshold; the time mean; ngspice numbers and the deck's tstop (cards, control commands, continuation, params, `{expressions}`, refused decks); the stop time of each written raw file (`write` after `tran` or `run`, a `run` repeated in an `if` block, refused decks); a lock deck that does not write the power-up file; `--tstop`, `--powerup-tstop`, `--raw`, `--powerup-raw`, `--deck`, `--supply-current`; runs that ngspice writes from ten pulse sources (PH6 2 ps late: +1.296 and -0.144 deg; lock at 0.3 ns), through `mc` (binary and ASCII) and through `lock` as a power-up and a lock run switched by alterparam (rail 50 ns; 3.6 mW); the dispatch (`python3 -m measure` end to end, usage, unknown name, library module, a new module found by name) |
-| test_supply.py | `measure supply` on every supply case below; the frequency at full precision; the 0.1 % cross-check on both sides; the 40 ns window |
+| test_supply.py | `measure supply` on every supply case below; the frequency at full precision; the 0.1 % cross-check on both sides; the 10 ns window |
 
 ## Cases
 
@@ -66,7 +66,7 @@ at VDD 1.2 V, VRING 0.8 V, release at 2 ns, ring from 2.3 ns, tstop 132 ns.
 | supply_ok | supply | 2.000000, 2.016129 GHz, 0.8065 % | 500 ps at vdd_min, 496 ps at vdd_max, taps at uneven phases |
 | supply_drift_ok | supply | as supply_ok | PH7 slips 0.3 deg a cycle (+0.083 %), inside the 0.1 % cross-check |
 | supply_disagree | supply | fails | PH7 slips 0.5 deg a cycle (+0.139 %): the taps disagree |
-| supply_stopped | supply | fails | the ring at vdd_max stops at 45 ns, inside the 40 ns window |
+| supply_stopped | supply | fails | the ring at vdd_max stops at 55 ns, inside the 10 ns window |
 | supply_no_hi | supply | fails | supply_hi.raw was never written |
 | supply_short | supply | fails | supply_hi.raw ends at 50 ns, short of the deck's 60 ns |
 
