@@ -116,16 +116,16 @@ op
 let op_vring_v = v(vring)
 echo "op_vring_v = $&op_vring_v"
 run
-* rising crossings of PH0 at VRING/2 after release + 100 ns, counted on the samples
+* rising crossings of PH0 at VRING/2 after trel + 100 ns (102n below), counted on the samples
 let npt = length(time)
 let above = v(ph0) gt v(vring)/2
 let rises = above[1,npt-1] * (1 - above[0,npt-2]) * (time[1,npt-1] gt 102n)
 let nrise = floor(mean(rises)*(npt-1) + 0.5)
 if (nrise >= 2) & (nrise < 42)
-* too slow for tlock: run again with room for 42 crossings and 2 more periods, at the period
-* the crossings give
-  let tper = (time[npt-1] - 102n)/nrise
-  let tnew = 102n + 44*tper
+* too slow for tlock: run again with room for 42 crossings and one period more. n crossings in a
+* span put the period at most at span/(n - 1).
+  let tper = (time[npt-1] - 102n)/(nrise - 1)
+  let tnew = 102n + 43*tper
   echo "lock: $&nrise PH0 crossings after release + 100 ns, run again to $&tnew s"
   alterparam tlock = $&tnew
   reset
