@@ -1,9 +1,9 @@
 # Trim mode: the rules the trim logic is built to
 
-Not built yet (the plan's issue 3): the trim counter's divide-by-2 (shard_div2), its level shifter
-(shard_ls), the SystemVerilog SAR logic (rtl/shard_trim.sv), the real-number model
-(model/shard_model.sv) and the Tcl tester procedure. Each stands in signoff/pending. This page
-fixes what they are built to, so that the logic, its bench and the model agree on one reference.
+Not built yet: the trim counter's divide-by-2 (shard_div2), its level shifter (shard_ls), the
+SystemVerilog SAR logic (rtl/shard_trim.sv), the real-number model (model/shard_model.sv) and the
+Tcl tester procedure. Each stands in signoff/pending. This page fixes what they are built to, so
+that the logic, its bench and the model agree on one reference.
 
 What exists now is the first form of the trim command bench (benches/trim.py): a 5-bit successive
 approximation and a nearest-code step on short transistor runs, each started with the rail already
@@ -18,7 +18,7 @@ against REFCLK, and says nothing about the wait a code step needs.
 | count | PH0 through shard_div2 (f/2), then the SystemVerilog counter from its second stage | the first flip-flop can't toggle at 2.0-2.3 GHz on the slow Liberty (design review R9) |
 | window | 64 REFCLK cycles (1.280 us) | one count of f/2 is then 0.078% of f, a twentieth of the smallest code step (1.5%) |
 | target count | 1280 counts of f/2 in the window: f = 1280 x 2 x 50 MHz / 64 = 2.000 GHz | |
-| settling wait | 16 REFCLK cycles (320 ns) after every code step, before the window opens | the regulator settles to LSB/4 within 200 ns of a code step (architecture budget); the wait is counted in REFCLK cycles, not taken from the model |
+| settling wait | 16 REFCLK cycles (320 ns) after every code step, before the window opens | the regulator settles to LSB/4 within 200 ns of a code step (project rows reg_settle_up and reg_settle_down); the wait is counted in REFCLK cycles, not taken from the model |
 | nearest-code step | after the fifth bit, the counts at code and code + 1 are compared with 1280 and the nearer code kept | quantisation at most half the real step |
 
 A count taken at another REFCLK frequency scales with it: at 25 MHz every count is twice the
@@ -35,5 +35,5 @@ target's scale and the search would end at the bottom of the range. So:
   logic that opens its window before the rail has settled counts a wrong frequency and fails its
   bench.
 
-Case 1 of the plan's second review (issue 4) asked for these rules; it stands in signoff/pending as
-`trim_refclk_rule` until the logic, its bench and the model are built to them.
+These rules stand in signoff/pending as `trim_refclk_rule` until the logic, its bench and the
+model are built to them.
