@@ -1,4 +1,5 @@
-* shard_core: the ring and its ten tap buffers (the block to be drawn).
+* shard_core: the ring and its ten tap buffers, drawn by layout/shard_core.tcl (its wire loads
+* come from the extraction).
 * PH0..PH9 = q0, qb3, q1, qb4, q2, qb0, q3, qb1, q4, qb2 (PHk at 36k degrees)
 *           = n0, n8,  n1, n9,  n2, n5,  n3, n6,  n4, n7
 .subckt shard_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rst vr vss
@@ -13,15 +14,4 @@ Xt6 n3 ph6 vr vss shard_tapbuf
 Xt7 n6 ph7 vr vss shard_tapbuf
 Xt8 n4 ph8 vr vss shard_tapbuf
 Xt9 n7 ph9 vr vss shard_tapbuf
-* Estimated wire load of each tap output to the macro edge (estimate): about 20 um of Metal3.
-Cp0 ph0 vss 3f
-Cp1 ph1 vss 3f
-Cp2 ph2 vss 3f
-Cp3 ph3 vss 3f
-Cp4 ph4 vss 3f
-Cp5 ph5 vss 3f
-Cp6 ph6 vss 3f
-Cp7 ph7 vss 3f
-Cp8 ph8 vss 3f
-Cp9 ph9 vss 3f
 .ends shard_core

@@ -16,16 +16,4 @@ Xr1 n1 n6 vss rst vr vss shard_tokrst
 Xr2 n2 n7 rst vss vr vss shard_tokrst
 Xr3 n3 n8 rst vss vr vss shard_tokrst
 Xr4 n4 n9 rst vss vr vss shard_tokrst
-* Estimated wire load of each node (estimate, until the layout replaces it): one full-length
-* Metal2 track of about 35 um between VSS shields, at about 0.14 fF/um.
-Cw0 n0 vss 5f
-Cw1 n1 vss 5f
-Cw2 n2 vss 5f
-Cw3 n3 vss 5f
-Cw4 n4 vss 5f
-Cw5 n5 vss 5f
-Cw6 n6 vss 5f
-Cw7 n7 vss 5f
-Cw8 n8 vss 5f
-Cw9 n9 vss 5f
 .ends shard_ring
