@@ -24,7 +24,10 @@ set tap2_p_w  7.5
 
 # node bus: ten node tracks between eleven VSS shields (Metal3)
 set track_w   0.2
-set track_s   0.3
+set track_s   0.5
+
+# via coverage (%) of a node contact
+set node_via  15
 
 set out build/layout/shard_core.gds
 
@@ -87,7 +90,10 @@ proc mos {type w l nf contacts node} {
     if {![dict exists $::cells $key]} {
         set wf [expr {$w / double($nf)}]
         set top [expr {$contacts eq "top"}]
-        if {$node} {set vs 100; set vd 0} else {set vs 0; set vd 100}
+        # Via1 covers only the gate end of a node contact: Metal2 over the rest would add
+        # coupling to the rail contacts beside it.
+        if {$top} {set cov "-$::node_via"} else {set cov "+$::node_via"}
+        if {$node} {set vs $cov; set vd 0} else {set vs 0; set vd $cov}
         box values 0 0 0 0
         magic::gencell sg13g2::$type gen w $wf l $l nf $nf guard 0 topc $top botc [expr {1 - $top}] \
             viagate 0 viasrc $vs viadrn $vd conn_gates 1 doports 0
@@ -124,13 +130,14 @@ proc device {type w l nf contacts node x yg} {
         foreach xj $nodes { rect m1 [expr {$xj - 0.13}] $yc [expr {$xj + 0.13}] [expr {$yc + $s * 0.35}] }
     }
     set span [list [expr {$x - $nf * $dx / 2.0}] [expr {$x + $nf * $dx / 2.0}]]
+    set via [expr {$contacts eq "top" ? $yc + max(0, $wf / 2.0 - 0.2) : $yc - max(0, $wf / 2.0 - 0.2)}]
     return [dict create nodes $nodes rails $rails lo [expr {$yc - $wf / 2.0}] hi [expr {$yc + $wf / 2.0}] \
-        mid $yc gate $span]
+        mid $yc via $via gate $span]
 }
 
 # node strips (Metal2) from each node diffusion to y, and rail strips (Metal1) to y
 proc nodes_to {d y} {
-    foreach x [dict get $d nodes] { rect m2 [expr {$x - 0.1}] [dict get $d mid] [expr {$x + 0.1}] $y }
+    foreach x [dict get $d nodes] { rect m2 [expr {$x - 0.1}] [dict get $d via] [expr {$x + 0.1}] $y }
 }
 proc rails_to {d y} {
     foreach x [dict get $d rails] { rect m1 [expr {$x - 0.13}] [dict get $d mid] [expr {$x + 0.13}] $y }
@@ -147,15 +154,18 @@ proc gates_joined {p n y0 y1} {
 # floor plan of one half stage (the q side; the qb side is the same cell turned 180 degrees)
 #
 #   edge (PH pin)   VSS rail 2
-#   tier 2 NMOS     tap2 tap1 | reset inverter
-#   gate zone 2                q up
-#   tier 2 PMOS     tap2 tap1 | reset inverter
+#   tier 2 NMOS     tap2 tap1 |                  reset  inverter
+#   gate zone 2               |  q up            (RST line, Metal3)
+#   tier 2 PMOS     tap2 tap1 |                  reset  inverter
 #                   VR rail
 #   tier 1 PMOS     ab bb keeper
 #   gate zone 1     q strap (Metal3)
 #   tier 1 NMOS     ab bb keeper
 #                   VSS rail 1
-#   node bus        risers (Metal2) cross all 21 tracks
+#   node bus        lines (Metal2) cross all 21 tracks
+#
+# The drain line of q runs on through the bus into the turned half, where it is the keeper's
+# gate, so each node has one such line and two input lines from the neighbouring stages.
 
 set pb [expr {$track_w + $track_s}]
 set yb [expr {10 * $pb + $track_w / 2.0}]
@@ -169,47 +179,50 @@ set cw1 0
 foreach c $col1 { set cw1 [expr {max($cw1, [width [lindex $c 2] [lindex $c 3]])}] }
 set gw 0.25
 set p1 [expr {$cw1 + $gw}]
-# Risers sit a fixed offset from each gap's centre, the turned half's ones on the other side,
-# so that the two interleave in the bus. The offset stays clear of the node strips.
-set dmin [pitch $stage_l]
-set delta [snap [expr {min(0.39, $gw / 2.0 + $dmin - 0.265)}]]
-set e0 [expr {$delta + 0.1 + 0.15 + 0.21}]
+# Lines sit a fixed offset either side of a gap's centre, clear of the node strips, so that a
+# half's lines and the turned half's interleave in the bus.
+set delta [snap [expr {min(0.39, $gw / 2.0 + [pitch $stage_l] - 0.265)}]]
+set e0 [expr {max(0.0, 0.46 - $delta)}]
 
-# tier 2 blocks, measured from the cell's centre line (q up)
+# tier 2: tap buffer left of the centre line (q up), reset devices right of it
 set cwt1 [width $tap_l $tap_nf]
 set cwt2 [width $tap_l $tap_nf]
 set cwr  [width $rst_l $rst_nf]
 set cwi  [width $inv_l 1]
+set st 0.3
 set gt 0.3
-set gr 0.3
+set gr 0.35
 set gi [expr {max(0.25, 0.74 - [pitch $rst_l])}]
 set aright [expr {$gr + $cwr + $gi + 0.15 + 0.42}]
-set bleft  [expr {$cwt1 + $gt + $cwt2}]
+set bleft  [expr {$st + $cwt1 + $gt + $cwt2}]
 set cright [expr {$gr + $cwr + $gi + $cwi}]
 
-set wc [expr {max(2 * $e0 + 3 * $p1, 2 * $aright + 0.92, $bleft + $cright + 0.25, 2 * ($bleft + 0.1))}]
+set wc [expr {max(2 * $e0 + 3 * $p1, 2 * $aright + 0.92, $bleft + $cright + 0.62)}]
 set wc [snap [expr {ceil($wc * 20.0) / 20.0}]]
 set h [expr {$wc / 2.0}]
 
-# vertical plan
+# vertical plan; the tap buffer's gate zone sits as low as its own devices allow
+proc finger {w nf} { return [expr {$w / double($nf)}] }
 set yr1 [expr {$yb + 0.55}]
 set wn1 0
 set wp1 0
 foreach c $col1 {
-    set wn1 [expr {max($wn1, [lindex $c 1] / double([lindex $c 3]))}]
-    set wp1 [expr {max($wp1, [lindex $c 0] / double([lindex $c 3]))}]
+    set wn1 [expr {max($wn1, [finger [lindex $c 1] [lindex $c 3]])}]
+    set wp1 [expr {max($wp1, [finger [lindex $c 0] [lindex $c 3]])}]
 }
 set ygn [expr {$yr1 + 0.55 + $wn1 + $g2p}]
 set ygp [expr {$ygn + 0.5}]
 set yq  [expr {($ygn + $ygp) / 2.0}]
 set yvr [expr {$ygp + $g2p + $wp1 + 0.55}]
-set wp2 [expr {max($tap1_p_w / double($tap_nf), $tap2_p_w / double($tap_nf), $rst_p_w / double($rst_nf), $inv_p_w)}]
-set wn2 [expr {max($tap1_n_w / double($tap_nf), $tap2_n_w / double($tap_nf), $rst_n_w / double($rst_nf), $inv_n_w)}]
-set ygp2 [expr {$yvr + 0.55 + $wp2 + $g2p}]
-set ygn2 [expr {$ygp2 + 0.6}]
-set yj   [expr {($ygp2 + $ygn2) / 2.0}]
-set yrst [expr {$ygn2 + 0.6}]
-set yv2  [expr {$ygn2 + $g2p + $wn2 + 0.55}]
+set ygpt [expr {$yvr + 0.55 + max([finger $tap1_p_w $tap_nf], [finger $tap2_p_w $tap_nf]) + $g2p}]
+set ygnt [expr {$ygpt + 0.6}]
+set yjt  [expr {($ygpt + $ygnt) / 2.0}]
+set ygpr [expr {$yvr + 0.55 + max([finger $rst_p_w $rst_nf], $inv_p_w) + $g2p}]
+set ygnr [expr {$ygpr + 0.6}]
+set yjr  [expr {($ygpr + $ygnr) / 2.0}]
+set yrst [expr {$ygnr + 0.6}]
+set yv2  [expr {max($ygnt + max([finger $tap1_n_w $tap_nf], [finger $tap2_n_w $tap_nf]), \
+                    $ygnr + max([finger $rst_n_w $rst_nf], $inv_n_w)) + $g2p + 0.55}]
 set ytop [expr {$yv2 + 0.55}]
 
 # ---------------------------------------------------------------------------------------------
@@ -218,11 +231,10 @@ set ytop [expr {$yv2 + 0.55}]
 load shard_half
 drc off
 
-# rails, well
+# rails
 rail ps 0 $wc $yr1
 rail ns 0 $wc $yvr
 rail ps 0 $wc $yv2
-rect nwell -0.4 [expr {$ygp + $g2p - 0.31}] [expr {$wc + 0.4}] [expr {$ygp2 - $g2p + 0.31}]
 rect m3 0 [expr {$yrst - 0.1}] $wc [expr {$yrst + 0.1}]
 
 # VSS straps on the cell's edges, tied to the rails and to every shield above the bus's centre
@@ -233,10 +245,15 @@ foreach x [list 0 $wc] {
     for {set m 0} {$m <= 5} {incr m} { via2 $x [expr {2 * $m * $pb}] }
 }
 
-# tier 1: input inverters from ab and bb, keeper from qb
+# tier 1: input inverters from ab and bb, keeper from qb; each gate's line and the side of the
+# line that the column lies on
 set g0 [expr {($wc - 3 * $p1) / 2.0}]
+set xab [expr {$g0 + $p1 - $delta}]
+set xbb [expr {$g0 + $p1 + $delta}]
+set xkq [expr {$g0 + 3 * $p1 - $delta}]
+set xd  [expr {$g0 + $delta}]
 set qx {}
-for {set k 0} {$k < 3} {incr k} {
+foreach k {0 1 2} xr [list $xab $xbb $xkq] side {0 1 0} {
     lassign [lindex $col1 $k] wp wn l nf
     set xc [expr {$g0 + ($k + 0.5) * $p1}]
     set n [device sg13_lv_nmos $wn $l $nf top 1 $xc $ygn]
@@ -248,78 +265,86 @@ for {set k 0} {$k < 3} {incr k} {
     set span [gates_joined $p $n $ygn $ygp]
     set qx [concat $qx [dict get $n nodes] [dict get $p nodes]]
 
-    # gate riser from the bus, in the gap left of the column
-    set xr [expr {$g0 + $k * $p1 + $delta}]
     rect m2 [expr {$xr - 0.1}] [expr {-$yb - 0.1}] [expr {$xr + 0.1}] [expr {$ygn + 0.17}]
     via1 $xr [expr {$ygn + 0.025}]
-    rect m1 $xr [expr {$ygn - 0.08}] [lindex $span 0] [expr {$ygn + 0.08}]
+    rect m1 $xr [expr {$ygn - 0.08}] [lindex $span $side] [expr {$ygn + 0.08}]
 }
 
-# drain riser, q strap, and q up to tier 2 on the centre line
-set xd [expr {$g0 + 3 * $p1 + $delta}]
+# drain line, q strap, and q up to tier 2 on the centre line
 rect m2 [expr {$xd - 0.1}] [expr {-$yb - 0.1}] [expr {$xd + 0.1}] [expr {$yq + 0.145}]
 set qx [lsort -real -unique [concat $qx $xd $h]]
 foreach x $qx { via2 $x $yq }
-rect m3 [expr {[lindex $qx 0] - 0.145}] [expr {$yq - 0.1}] [expr {$xd + 0.145}] [expr {$yq + 0.1}]
-rect m2 [expr {$h - 0.1}] $yq [expr {$h + 0.1}] [expr {$yj + 0.145}]
+rect m3 [expr {$xd - 0.145}] [expr {$yq - 0.1}] [expr {[lindex $qx end] + 0.145}] [expr {$yq + 0.1}]
+rect m2 [expr {$h - 0.1}] $yq [expr {$h + 0.1}] [expr {$yjt + 0.145}]
 
-# tier 2 left of the centre line: tap buffer (tap1 from q, tap2 onto the PH pin)
-set xt1 [expr {$h - $cwt1 / 2.0}]
-set xt2 [expr {$h - $cwt1 - $gt - $cwt2 / 2.0}]
-set n1 [device sg13_lv_nmos $tap1_n_w $tap_l $tap_nf bottom 1 $xt1 $ygn2]
-set p1d [device sg13_lv_pmos $tap1_p_w $tap_l $tap_nf top 1 $xt1 $ygp2]
-set n2 [device sg13_lv_nmos $tap2_n_w $tap_l $tap_nf bottom 1 $xt2 $ygn2]
-set p2d [device sg13_lv_pmos $tap2_p_w $tap_l $tap_nf top 1 $xt2 $ygp2]
+# tap buffer: tap1 from q, tap2 onto the PH pin
+set xt1 [expr {$h - $st - $cwt1 / 2.0}]
+set xt2 [expr {$h - $st - $cwt1 - $gt - $cwt2 / 2.0}]
+set n1 [device sg13_lv_nmos $tap1_n_w $tap_l $tap_nf bottom 1 $xt1 $ygnt]
+set p1d [device sg13_lv_pmos $tap1_p_w $tap_l $tap_nf top 1 $xt1 $ygpt]
+set n2 [device sg13_lv_nmos $tap2_n_w $tap_l $tap_nf bottom 1 $xt2 $ygnt]
+set p2d [device sg13_lv_pmos $tap2_p_w $tap_l $tap_nf top 1 $xt2 $ygpt]
 foreach d [list $n1 $n2] { rails_to $d $yv2 }
 foreach d [list $p1d $p2d] { rails_to $d $yvr }
-foreach x [dict get $p1d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p1d mid] [expr {$x + 0.1}] [dict get $n1 mid] }
-foreach x [dict get $p2d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p2d mid] [expr {$x + 0.1}] $ytop }
+foreach x [dict get $p1d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p1d via] [expr {$x + 0.1}] [dict get $n1 via] }
+foreach x [dict get $p2d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p2d via] [expr {$x + 0.1}] $ytop }
 
 # tap1's gate from q up
-set span [gates_joined $p1d $n1 $ygp2 $ygn2]
-rect m1 [lindex $span 0] [expr {$ygp2 - 0.08}] [expr {$h + 0.15}] [expr {$ygn2 + 0.08}]
-via1 $h $yj
+set span [gates_joined $p1d $n1 $ygpt $ygnt]
+rect m1 [lindex $span 0] [expr {$ygpt - 0.08}] [expr {$h + 0.15}] [expr {$ygnt + 0.08}]
+via1 $h $yjt
 
 # tap1's output onto tap2's gate
-set span2 [gates_joined $p2d $n2 $ygp2 $ygn2]
+set span2 [gates_joined $p2d $n2 $ygpt $ygnt]
 set xm [expr {[lindex $span2 1] + 0.13}]
-via1 $xm [expr {$ygp2 + 0.025}]
-rect m2 $xm [expr {$ygp2 - 0.075}] [lindex [dict get $p1d nodes] end] [expr {$ygp2 + 0.125}]
+via1 $xm [expr {$ygpt + 0.025}]
+rect m2 $xm [expr {$ygpt - 0.075}] [lindex [dict get $p1d nodes] end] [expr {$ygpt + 0.125}]
 
-# tier 2 right of the centre line: reset pull-down and pull-up on q, the pull-up's gate inverter
-set xr  [expr {$h + $gr + $cwr / 2.0}]
-set nr [device sg13_lv_nmos $rst_n_w $rst_l $rst_nf bottom 1 $xr $ygn2]
-set pr [device sg13_lv_pmos $rst_p_w $rst_l $rst_nf top 1 $xr $ygp2]
+# reset pull-down and pull-up on q, joined to q up
+set xr [expr {$h + $gr + $cwr / 2.0}]
+set nr [device sg13_lv_nmos $rst_n_w $rst_l $rst_nf bottom 1 $xr $ygnr]
+set pr [device sg13_lv_pmos $rst_p_w $rst_l $rst_nf top 1 $xr $ygpr]
 rails_to $nr $yv2
 rails_to $pr $yvr
-foreach x [dict get $pr nodes] { rect m2 [expr {$x - 0.1}] [dict get $pr mid] [expr {$x + 0.1}] [dict get $nr mid] }
-rect m2 [expr {$h - 0.1}] [expr {$yj - 0.1}] [expr {[lindex [dict get $pr nodes] end] + 0.1}] [expr {$yj + 0.1}]
+foreach x [dict get $pr nodes] {
+    rect m2 [expr {$x - 0.1}] [expr {min([dict get $pr via], $yjt)}] [expr {$x + 0.1}] [expr {max([dict get $nr via], $yjt)}]
+}
+rect m2 [expr {$h - 0.1}] [expr {$yjt - 0.1}] [expr {[lindex [dict get $pr nodes] end] + 0.1}] [expr {$yjt + 0.1}]
 
+# the pull-up's gate inverter
 set xil [expr {$h + $gr + $cwr + $gi}]
 set xid [expr {$xil + 0.15}]
 set xi  [expr {$xil + $cwi / 2.0}]
-set ni [device sg13_lv_nmos $inv_n_w $inv_l 1 bottom 0 $xi $ygn2]
-set pi [device sg13_lv_pmos $inv_p_w $inv_l 1 top 0 $xi $ygp2]
+set ni [device sg13_lv_nmos $inv_n_w $inv_l 1 bottom 0 $xi $ygnr]
+set pi [device sg13_lv_pmos $inv_p_w $inv_l 1 top 0 $xi $ygpr]
 rails_to $ni $yv2
 rails_to $pi $yvr
-rect m2 [expr {$xid - 0.1}] [dict get $pi mid] [expr {$xid + 0.1}] [dict get $ni mid]
-set ispan [gates_joined $pi $ni $ygp2 $ygn2]
+rect m2 [expr {$xid - 0.1}] [dict get $pi via] [expr {$xid + 0.1}] [dict get $ni via]
+set ispan [gates_joined $pi $ni $ygpr $ygnr]
 
 # pull-up gate (inverter output) and pull-down gate (reset select line)
 set rspan [dict get $pr gate]
-via1 [expr {$xid - 0.33}] [expr {$ygp2 + 0.025}]
-rect m2 [expr {$xid - 0.33}] [expr {$ygp2 - 0.12}] $xid [expr {$ygp2 + 0.17}]
-rect m1 [lindex $rspan 1] [expr {$ygp2 - 0.08}] [expr {$xid - 0.33}] [expr {$ygp2 + 0.08}]
+via1 [expr {$xid - 0.33}] [expr {$ygpr + 0.025}]
+rect m2 [expr {$xid - 0.33}] [expr {$ygpr - 0.12}] $xid [expr {$ygpr + 0.17}]
+rect m1 [lindex $rspan 1] [expr {$ygpr - 0.08}] [expr {$xid - 0.33}] [expr {$ygpr + 0.08}]
 set xgq [expr {$xid - 0.42}]
-via1 $xgq [expr {$ygn2 - 0.025}]
-rect m1 [lindex $rspan 1] [expr {$ygn2 - 0.08}] $xgq [expr {$ygn2 + 0.08}]
-rect m2 [expr {$xgq - 0.1}] [expr {$ygn2 - 0.17}] [expr {$xgq + 0.1}] [expr {$yrst + 0.145}]
+via1 $xgq [expr {$ygnr - 0.025}]
+rect m1 [lindex $rspan 1] [expr {$ygnr - 0.08}] $xgq [expr {$ygnr + 0.08}]
+rect m2 [expr {$xgq - 0.1}] [expr {$ygnr - 0.17}] [expr {$xgq + 0.1}] [expr {$yrst + 0.145}]
 
 # inverter input (the other reset select line)
 set xgb [expr {$xid + 0.42}]
-rect m1 [lindex $ispan 1] [expr {$yj - 0.105}] $xgb [expr {$yj + 0.105}]
-via1 $xgb $yj
-rect m2 [expr {$xgb - 0.1}] [expr {$yj - 0.145}] [expr {$xgb + 0.1}] [expr {$yrst + 0.145}]
+rect m1 [lindex $ispan 1] [expr {$yjr - 0.105}] $xgb [expr {$yjr + 0.105}]
+via1 $xgb $yjr
+rect m2 [expr {$xgb - 0.1}] [expr {$yjr - 0.145}] [expr {$xgb + 0.1}] [expr {$yrst + 0.145}]
+
+# NWell: tier 1 PMOS and the VR rail, then each tier 2 block up to its own gate zone
+set xi1 [expr {$xil + $cwi}]
+set xs [expr {($h - $st + $h + $gr) / 2.0}]
+set ynw [expr {$ygp + $g2p - 0.31}]
+rect nwell -1 $ynw [expr {$wc + 1}] [expr {min($ygpt, $ygpr) - $g2p + 0.31}]
+rect nwell [expr {$xi1 + 0.31 - $wc}] $ynw $xs [expr {$ygpt - $g2p + 0.31}]
+rect nwell $xs $ynw [expr {$xi1 + 0.31}] [expr {$ygpr - $g2p + 0.31}]
 
 # ---------------------------------------------------------------------------------------------
 # core: five stages in a row, each a half and the half turned, over the node bus
@@ -352,14 +377,14 @@ proc at {i side x y} {
     }
     return [list [expr {($i + 1) * $::wc - $x}] [expr {-$y}]]
 }
-set xrisers [list [expr {$g0 + $delta}] [expr {$g0 + $p1 + $delta}] [expr {$g0 + 2 * $p1 + $delta}] $xd]
+set xlines [list $xab $xbb $xd]
 
 for {set i 0} {$i < 5} {incr i} {
-    # risers: ab, bb, keeper gate, drain (q side); a, b, keeper gate, drain (qb side)
-    set top [list [list qb [expr {$i - 1}]] [list q [expr {$i + 1}]] [list qb $i] [list q $i]]
-    set bottom [list [list q [expr {$i - 1}]] [list qb [expr {$i + 1}]] [list q $i] [list qb $i]]
+    # lines: ab, bb, drain and keeper gate (q side); a, b, drain and keeper gate (qb side)
+    set top [list [list qb [expr {$i - 1}]] [list q [expr {$i + 1}]] [list q $i]]
+    set bottom [list [list q [expr {$i - 1}]] [list qb [expr {$i + 1}]] [list qb $i]]
     foreach side {1 -1} nets [list $top $bottom] {
-        foreach x $xrisers net $nets {
+        foreach x $xlines net $nets {
             lassign [at $i $side $x 0] xa
             via2 $xa [track $net]
         }
