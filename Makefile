@@ -4,16 +4,22 @@
 #               (transistors, schematic); prints lock time, frequency and the ten phase errors
 #   make test   the tests: pytest on the measurement code, then the whole sign-off run
 #   make sim BENCH=lock CORNER=tt [AT=code=0]   one bench at one corner while designing
+#   make layout     the core's GDS (build/layout/shard_core.gds) from layout/shard_core.tcl
+#   make layout-png the picture docs/shard_core-layout.png
 #
-# Needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy and pytest, and the
+# Needs ngspice, Magic, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy and pytest, and the
 # sign-off command `signoff` (only its last line SIGNOFF PASS is a sign-off).
 
 PYTHON ?= python3
 BENCH  ?= lock
 CORNER ?= tt
 AT     ?=
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's Python module, for the layout picture
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: demo test pytest signoff sim clean
+.PHONY: demo test pytest signoff sim layout layout-png clean
 
 demo:
 	@mkdir -p build
@@ -26,11 +32,26 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/shard.toml
+# every configuration is run, and the target fails if any of them fails
+signoff: layout
+	status=0; \
+	signoff run signoff/shard.toml || status=1; \
+	signoff run signoff/shard_core.toml || status=1; \
+	exit $$status
 
 sim:
 	signoff sim signoff/shard.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# Magic exits 0 after a script error, so the target checks for the GDS and the script's last line.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/shard_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/shard_core.tcl < /dev/null > build/layout.log 2>&1
+	@grep "^shard_core:" build/layout.log && test -s build/layout/shard_core.gds \
+	  || { cat build/layout.log; echo "layout: Magic wrote no GDS" >&2; exit 1; }
+
+layout-png: layout
+	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/shard_core.gds shard_core docs/shard_core-layout.png 500
 
 clean:
 	rm -rf build

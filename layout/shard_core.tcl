@@ -31,6 +31,9 @@ set node_via  15
 
 set out build/layout/shard_core.gds
 
+# the generator cells get names from Magic's random numbers; a fixed seed keeps them from run to run
+random seed 1
+
 # ---------------------------------------------------------------------------------------------
 # drawing helpers (um, snapped to the 5 nm grid)
 
