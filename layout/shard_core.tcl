@@ -65,10 +65,11 @@ proc via2 {x y} {
     units microns
 }
 
-# strip of substrate (psd) or well (nsd) contacts under a Metal1 rail
+# strip of substrate (psd) or well (nsd) contacts under a Metal1 rail; the contacts stop short of
+# the cell's ends, where the next cell's contact array would come too close
 proc rail {tap x0 x1 y} {
     rect ${tap}d $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-    rect ${tap}c $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
+    rect ${tap}c [expr {$x0 + 0.1}] [expr {$y - 0.08}] [expr {$x1 - 0.1}] [expr {$y + 0.08}]
     rect m1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
 }
 
@@ -172,6 +173,11 @@ proc gates_joined {p n y0 y1} {
 
 set pb [expr {$track_w + $track_s}]
 set yb [expr {10 * $pb + $track_w / 2.0}]
+
+# The lines beside the stage's and the tap buffer's columns need rail diffusions at both ends.
+foreach {name nf} [list stage_nf $stage_nf tap_nf $tap_nf] {
+    if {$nf % 2} { error "shard_core.tcl: $name = $nf, the layout needs an even number of fingers" }
+}
 
 # tier 1 columns: ab, bb, keeper
 set col1 [list \
@@ -303,10 +309,11 @@ set xm [expr {[lindex $span2 1] + 0.13}]
 via1 $xm [expr {$ygpt + 0.025}]
 rect m2 $xm [expr {$ygpt - 0.075}] [lindex [dict get $p1d nodes] end] [expr {$ygpt + 0.125}]
 
-# reset pull-down and pull-up on q, joined to q up
+# reset pull-down and pull-up on q, joined to q up; a rail diffusion faces the inverter
 set xr [expr {$h + $gr + $cwr / 2.0}]
-set nr [device sg13_lv_nmos $rst_n_w $rst_l $rst_nf bottom 1 $xr $ygnr]
-set pr [device sg13_lv_pmos $rst_p_w $rst_l $rst_nf top 1 $xr $ygpr]
+set rnode [expr {1 - $rst_nf % 2}]
+set nr [device sg13_lv_nmos $rst_n_w $rst_l $rst_nf bottom $rnode $xr $ygnr]
+set pr [device sg13_lv_pmos $rst_p_w $rst_l $rst_nf top $rnode $xr $ygpr]
 rails_to $nr $yv2
 rails_to $pr $yvr
 foreach x [dict get $pr nodes] {
