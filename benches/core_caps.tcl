@@ -8,7 +8,8 @@ proc fail {why} {
 
 proc spice_number {word} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $word -> value suffix]} {
+    # a scale suffix, then at most the unit (F, farad)
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?(?:f|farad)?$} $word -> value suffix]} {
         return ""
     }
     if {$suffix ne ""} { set value [expr {$value * [dict get $scale [string tolower $suffix]]}] }

@@ -1,8 +1,8 @@
-# Tests of measure/
+# Tests of measure/ and the capacitance report
 
 Run: `python3 -m pytest -q tests` from the project root (numpy and pytest; ngspice on PATH, which
-the real-format tests need: without it they fail, they do not skip). One process, ngspice on one
-thread; the whole set takes about 12 s.
+the real-format tests need, and tclsh for the capacitance report: without them they fail, they do
+not skip). One process, ngspice on one thread; the whole set takes about 12 s.
 
 No raw file is kept in the repository. The cases in `tests/cases/*.json` describe synthetic runs;
 `tests/synth.py` turns each into piecewise-linear waveforms whose every corner is a sample (so the
@@ -19,6 +19,7 @@ case's `expect`; they are checked to half the last printed digit on the printed 
 | test_rawfile.py | the reader against files ngspice writes at test time from an RC deck (binary and ASCII agree to 1e-14; v(b) is the RC step response; i(v1) is the resistor current; a file holding an AC plot (complex, 1/(1+jwRC) to 1e-9) and a transient plot; names found as `v(b)`, `B`, `i(v1)`, `v1#branch`; the ngspice file cut short is refused), and against damaged synthetic files: fewer points than the header says, a partial last point (binary, ASCII), an ASCII number cut off, nine garbled headers (count, variable count both ways, variable index, variable line, flags, missing field, key, title), a garbled `Binary:`, a garbled ASCII value and point index, NaN, +inf, -inf, time going backwards, bytes after the data, an empty file, a deck, a missing file |
 | test_ring.py | `measure lock` and `measure mc` on every ring case below, binary and ASCII, through `main(argv)` with SIGNOFF_DIR set; figure order; the analysis at full precision; what R1, R4 and R7 would have let through; release faults; rail settling (from above, from below, settled before VDD reaches 90 %, unsettled at release, too little time before release); crossings with a moving threshold and a sample on the threshold; the time mean; ngspice numbers and the deck's tstop (cards, control commands, continuation, params, `{expressions}`, refused decks); `--tstop`, `--raw`, `--deck`, `--supply-current`; a run that ngspice writes from ten pulse sources (PH6 2 ps late: +1.296 and -0.144 deg; lock at 0.3 ns; rail 50 ns; 3.6 mW), through `mc` (binary and ASCII) and `lock`; the dispatch (`python3 -m measure` end to end, usage, unknown name, library module, a new module found by name) |
 | test_supply.py | `measure supply` on every supply case below; the frequency at full precision; the 0.1 % cross-check on both sides; the 40 ns window |
+| test_core_caps.py | `benches/core_caps.tcl` on the netlists `tests/cases/core_caps_*.sp`: ring node k at (10 + k) fF and at (19 - k) fF, each with 2 fF between two nodes (both ends counted), spread 53.6913 % both ways round; PH wires in ten number formats; another subcircuit's capacitor left out; the netlist from SIGNOFF_NETLIST; a garbled value, a node with no capacitor, no `shard_core`, an empty file, a missing file and no netlist at all fail |
 
 ## Cases
 
