@@ -86,8 +86,8 @@ set yoff [expr {([dict get $rules gate_to_polycont] + [dict get $rules poly_surr
 proc pitch {l} { return [expr {$l + 2 * $::g2d}] }
 proc width {l nf} { return [expr {$nf * [pitch $l] + 0.3}] }
 
-# One generator cell per size. The node (drain) takes the odd diffusions, or the even ones with
-# node 0 (a single finger whose drain is on the left); the rails take the others.
+# One generator cell per size. The node (drain) takes the odd diffusions, or with node 0 the even
+# ones; the rails take the others.
 set cells [dict create]
 proc mos {type w l nf contacts node} {
     set key "$type $w $l $nf $contacts $node"
@@ -109,7 +109,8 @@ proc mos {type w l nf contacts node} {
 }
 
 # Place a device centred at x with its gate contacts on row yg, above ("top") or below ("bottom")
-# the diffusion. Returns a dict: node x list, rail x list, diffusion bottom and top, gate x span.
+# the diffusion. Returns a dict: node and rail x lists, the diffusion's bottom, top and middle,
+# where a node strip meets the via, and the gate contacts' x span.
 proc device {type w l nf contacts node x yg} {
     set def [mos $type $w $l $nf $contacts $node]
     set wf [expr {$w / double($nf)}]
