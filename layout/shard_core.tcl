@@ -1,33 +1,29 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
 
-# device sizes as in spice/: total width (um), fingers, length (um)
-set stage_l   0.15
-set stage_nf  2
-set in_n_w    3.5
-set in_p_w    7
-set keep_n_w  5.25
-set keep_p_w  10.5
-set rst_l     0.13
-set rst_nf    2
-set rst_n_w   3.5
-set rst_p_w   14
-set inv_l     0.13
-set inv_n_w   0.3
-set inv_p_w   0.45
-set tap_l     0.13
-set tap_nf    2
-set tap1_n_w  3
-set tap1_p_w  4.5
-set tap2_n_w  5
-set tap2_p_w  7.5
+# device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
+set in_n   {4    0.2  2}
+set in_p   {7.2  0.13 2}
+set keep_n {6    0.2  2}
+set keep_p {10.8 0.13 2}
+set rst_n  {4    0.13 2 1}
+set rst_p  {18   0.13 4 1}
+set inv_n  {0.3  0.13 1}
+set inv_p  {0.45 0.13 1}
+set tap1_n {2    0.2  2}
+set tap1_p {2.2  0.13 2}
+set tap2_n {2.5  0.13 2}
+set tap2_p {3.75 0.13 2}
 
-# node bus: ten node tracks between eleven VSS shields (Metal3)
-set track_w   0.2
-set track_s   0.5
+# Two contacts on each source and drain unless said otherwise: the drain's Metal1 beside the
+# rail contacts is a large part of a node's wire. The reset devices only hold the ring under reset
+# and get one.
 
-# via coverage (%) of a node contact
-set node_via  15
+# node bus: ten node tracks between eleven VSS shields (Metal3), ten tracks from the top
+# (q0 .. q4 by the order below, then the qb nodes turned)
+set track_w 0.2
+set track_s 0.6
+set track_of {0 2 4 1 3}
 
 set out build/layout/shard_core.gds
 
@@ -45,17 +41,24 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# via1 and via2 of the kit's minimum size; via1's Metal1 runs along x, via2's Metal3 too.
-# The kit's via procedures read the box in internal units.
+# vertical and horizontal wires of width w between two points
+proc vwire {layer x y0 y1 {w 0.2}} { rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
+proc hwire {layer y x0 x1 {w 0.2}} { rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}] }
+# jog of a vertical Metal2 line from x0 to x1 at y, covering both ends and the via there
+proc jog {y x0 x1} { rect m2 [expr {min($x0,$x1) - 0.1}] [expr {$y - 0.145}] [expr {max($x0,$x1) + 0.1}] [expr {$y + 0.145}] }
+
+# Vias of the kit's minimum size. via1 "horz" keeps Metal2 0.2 um wide in x (for vertical Metal2),
+# "vert" keeps Metal1 narrow in x (for vertical Metal1). The kit's procedures read the box in
+# internal units.
 proc viabox {x y} {
     set x [snap $x]
     set y [snap $y]
     box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
 }
-proc via1 {x y} {
+proc via1 {x y {dir horz}} {
     viabox $x $y
     units internal
-    sg13g2::via1_draw horz
+    sg13g2::via1_draw $dir
     units microns
 }
 proc via2 {x y} {
@@ -64,9 +67,21 @@ proc via2 {x y} {
     sg13g2::via2_draw
     units microns
 }
+proc via3 {x y} {
+    viabox $x $y
+    units internal
+    sg13g2::via3_draw
+    units microns
+}
+
+# poly contact with its Metal1, centred at x y
+proc pcont {x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    sg13g2::draw_contact 0 0 0.07 0.05 0.16 poly pc m1 horz
+}
 
 # strip of substrate (psd) or well (nsd) contacts under a Metal1 rail; the contacts stop short of
-# the cell's ends, where the next cell's contact array would come too close
+# the ends, where the next cell's contact array would come too close
 proc rail {tap x0 x1 y} {
     rect ${tap}d $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     rect ${tap}c [expr {$x0 + 0.1}] [expr {$y - 0.08}] [expr {$x1 - 0.1}] [expr {$y + 0.08}]
@@ -76,31 +91,23 @@ proc rail {tap x0 x1 y} {
 # ---------------------------------------------------------------------------------------------
 # transistors
 
-set rules $sg13g2::ruleset
-set g2d  [dict get $rules gate_to_diffcont]
-set g2p  [dict get $rules gate_to_polycont]
-# a one-sided gate contact puts the device's origin this far from the gate's centre
-set yoff [expr {([dict get $rules gate_to_polycont] + [dict get $rules poly_surround] \
-    + [dict get $rules contact_size] / 2.0 - [dict get $rules gate_extension]) / 2.0}]
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc finger {size} { lassign $size w l nf; return [expr {$w / double($nf)}] }
 
-proc pitch {l} { return [expr {$l + 2 * $::g2d}] }
-proc width {l nf} { return [expr {$nf * [pitch $l] + 0.3}] }
-
-# One generator cell per size. The node (drain) takes the odd diffusions, or with node 0 the even
-# ones; the rails take the others.
+# One generator cell per size, without gate contacts (the gates get their own poly bar and contact
+# beside the device) and with partial source and drain contacts.
 set cells [dict create]
-proc mos {type w l nf contacts node} {
-    set key "$type $w $l $nf $contacts $node"
+proc mos {type size} {
+    lassign $size w l nf
+    set key "$type $size"
     if {![dict exists $::cells $key]} {
         set wf [expr {$w / double($nf)}]
-        set top [expr {$contacts eq "top"}]
-        # Via1 covers only the gate end of a node contact: Metal2 over the rest would add
-        # coupling to the rail contacts beside it.
-        if {$top} {set cov "-$::node_via"} else {set cov "+$::node_via"}
-        if {$node} {set vs $cov; set vd 0} else {set vs 0; set vd $cov}
+        set full [expr {$wf - 0.14}]
+        set span [expr {[lindex $size 3] eq "1" ? 0.16 : 0.5}]
+        set cov [expr {min(100.0, 100.0 * $span / $full)}]
         box values 0 0 0 0
-        magic::gencell sg13g2::$type gen w $wf l $l nf $nf guard 0 topc $top botc [expr {1 - $top}] \
-            viagate 0 viasrc $vs viadrn $vd conn_gates 1 doports 0
+        magic::gencell sg13g2::$type gen w $wf l $l nf $nf guard 0 topc 0 botc 0 diffcov $cov \
+            viagate 0 viasrc 0 viadrn 0 conn_gates 0 doports 0
         dict set ::cells $key [instance list celldef gen]
         select cell gen
         delete
@@ -108,132 +115,166 @@ proc mos {type w l nf contacts node} {
     return [dict get $::cells $key]
 }
 
-# Place a device centred at x with its gate contacts on row yg, above ("top") or below ("bottom")
-# the diffusion. Returns a dict: node and rail x lists, the diffusion's bottom, top and middle,
-# where a node strip meets the via, and the gate contacts' x span.
-proc device {type w l nf contacts node x yg} {
-    set def [mos $type $w $l $nf $contacts $node]
-    set wf [expr {$w / double($nf)}]
-    if {$contacts eq "top"} {
-        set yc [expr {$yg - $::g2p - $wf / 2.0}]
-        set yo [expr {$yc + $::yoff}]
-    } else {
-        set yc [expr {$yg + $::g2p + $wf / 2.0}]
-        set yo [expr {$yc - $::yoff}]
-    }
-    getcell $def child 0 0 parent [snap $x] [snap $yo]
-    set dx [pitch $l]
+# Place a device with its diffusion's top ("top") or bottom ("bottom") edge at y and its middle
+# at x. The node is the middle diffusion (and every other one with four fingers); with one finger
+# it is the right one ("right") or the left. Returns a dict: node and rail x lists, finger x list,
+# the diffusion's bottom, top and centre, and the finger length.
+proc device {type size x edge y {side right}} {
+    lassign $size w l nf
+    # the generator centres each finger on the 5 nm grid, so an odd half width rounds up
+    set hw [expr {ceil([finger $size] / 0.01 - 1e-6) * 0.005}]
+    set yc [snap [expr {$edge eq "top" ? $y - $hw : $y + $hw}]]
+    getcell [mos $type $size] child 0 0 parent [snap $x] $yc
+    set p [pitch $l]
     set nodes {}
     set rails {}
     for {set j 0} {$j <= $nf} {incr j} {
-        set xj [expr {$x + ($j - $nf / 2.0) * $dx}]
-        if {($j % 2) == $node} {lappend nodes $xj} else {lappend rails $xj}
+        set xj [expr {$x + ($j - $nf / 2.0) * $p}]
+        if {$nf == 1} {
+            set isnode [expr {($j == 1) == ($side eq "right")}]
+        } else {
+            set isnode [expr {$j % 2}]
+        }
+        if {$isnode} {lappend nodes $xj} else {lappend rails $xj}
     }
-    # Metal1 over a short node contact, away from the gate, for the minimum area
-    if {$wf < 0.5} {
-        set s [expr {$contacts eq "top" ? -1 : 1}]
-        foreach xj $nodes { rect m1 [expr {$xj - 0.13}] $yc [expr {$xj + 0.13}] [expr {$yc + $s * 0.35}] }
-    }
-    set span [list [expr {$x - $nf * $dx / 2.0}] [expr {$x + $nf * $dx / 2.0}]]
-    set via [expr {$contacts eq "top" ? $yc + max(0, $wf / 2.0 - 0.2) : $yc - max(0, $wf / 2.0 - 0.2)}]
-    return [dict create nodes $nodes rails $rails lo [expr {$yc - $wf / 2.0}] hi [expr {$yc + $wf / 2.0}] \
-        mid $yc via $via gate $span]
+    set fingers {}
+    for {set j 0} {$j < $nf} {incr j} { lappend fingers [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}] }
+    set one [expr {[lindex $size 3] eq "1" || $hw < 0.32}]
+    return [dict create nodes $nodes rails $rails fingers $fingers l $l one $one \
+        lo [expr {$yc - $hw}] hi [expr {$yc + $hw}] mid $yc]
 }
 
-# node strips (Metal2) from each node diffusion to y, and rail strips (Metal1) to y
+# via onto each node contact; a single contact gets Metal1 up to the minimum area
+proc node_vias {d} {
+    foreach x [dict get $d nodes] {
+        if {[dict get $d one]} {
+            rect m1 [expr {$x - 0.13}] [expr {[dict get $d mid] - 0.18}] [expr {$x + 0.13}] [expr {[dict get $d mid] + 0.18}]
+        }
+        via1 $x [dict get $d mid]
+    }
+}
+# node strips (Metal2) from the node contacts to y, rail strips (Metal1) from the rail contacts to y
 proc nodes_to {d y} {
-    foreach x [dict get $d nodes] { rect m2 [expr {$x - 0.1}] [dict get $d via] [expr {$x + 0.1}] $y }
+    foreach x [dict get $d nodes] { vwire m2 $x [dict get $d mid] $y }
 }
 proc rails_to {d y} {
-    foreach x [dict get $d rails] { rect m1 [expr {$x - 0.13}] [dict get $d mid] [expr {$x + 0.13}] $y }
+    foreach x [dict get $d rails] { vwire m1 $x [dict get $d mid] $y 0.16 }
 }
-# Metal1 joining the gate contacts of an inverter pair between rows y0 and y1
-proc gates_joined {p n y0 y1} {
-    set x0 [expr {min([lindex [dict get $p gate] 0], [lindex [dict get $n gate] 0])}]
-    set x1 [expr {max([lindex [dict get $p gate] 1], [lindex [dict get $n gate] 1])}]
-    rect m1 $x0 [expr {$y0 - 0.08}] $x1 [expr {$y1 + 0.08}]
-    return [list $x0 $x1]
+
+# Poly bar joining the fingers beyond the diffusion's "top" or "bottom" edge, and the gate
+# contact on it at xg; returns the contact's y.
+proc gate {d side xg} {
+    set s [expr {$side eq "top" ? 1 : -1}]
+    set e [dict get $d [expr {$side eq "top" ? "hi" : "lo"}]]
+    set yg [expr {$e + $s * 0.22}]
+    set f [dict get $d fingers]
+    set hl [expr {[dict get $d l] / 2.0}]
+    set x0 [expr {min([lindex $f 0] - $hl, $xg - 0.15)}]
+    set x1 [expr {max([lindex $f end] + $hl, $xg + 0.15)}]
+    rect poly $x0 [expr {$yg - 0.15}] $x1 [expr {$yg + 0.15}]
+    pcont $xg $yg
+    return $yg
+}
+
+# The fingers of an NMOS and the PMOS above or below it share their poly across the gap between
+# them, as in a standard cell; the strips run where both fingers overlap.
+proc shared_gates {a b} {
+    set lo [expr {min([dict get $a hi], [dict get $b hi])}]
+    set hi [expr {max([dict get $a lo], [dict get $b lo])}]
+    foreach fa [dict get $a fingers] fb [dict get $b fingers] {
+        set x0 [expr {max($fa - [dict get $a l] / 2.0, $fb - [dict get $b l] / 2.0)}]
+        set x1 [expr {min($fa + [dict get $a l] / 2.0, $fb + [dict get $b l] / 2.0)}]
+        rect poly $x0 [expr {$lo + 0.05}] $x1 [expr {$hi - 0.05}]
+    }
+}
+# contact head at x y beside a shared gate, on a bar across its strips
+proc side_contact {d x y} {
+    set f [dict get $d fingers]
+    set hl [expr {[dict get $d l] / 2.0}]
+    rect poly [expr {min([lindex $f 0] - $hl, $x)}] [expr {$y - 0.15}] [expr {max([lindex $f end] + $hl, $x)}] [expr {$y + 0.15}]
+    pcont $x $y
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
 }
 
 # ---------------------------------------------------------------------------------------------
 # floor plan of one half stage (the q side; the qb side is the same cell turned 180 degrees)
 #
-#   edge (PH pin)   VSS rail 2
-#   tier 2 NMOS     tap2 tap1 |                  reset  inverter
-#   gate zone 2               |  q up            (RST line, Metal3)
-#   tier 2 PMOS     tap2 tap1 |                  reset  inverter
-#                   VR rail
-#   tier 1 PMOS     ab bb keeper
-#   gate zone 1     q strap (Metal3)
-#   tier 1 NMOS     ab bb keeper
-#                   VSS rail 1
-#   node bus        lines (Metal2) cross all 21 tracks
+#   edge (PH pin)     VR rail C
+#   tier R  PMOS      reset pull-up
+#           gate zone
+#           NMOS      reset pull-down
+#                     VSS rail B, RST line (Metal4)
+#   tier T  NMOS      tap2 tap1 inverter
+#           gate zone
+#           PMOS      tap2 tap1 inverter
+#                     VR rail A
+#   tier 1  PMOS      bb keeper ab
+#           gate zone q strap (Metal3)
+#           NMOS      bb keeper ab
+#                     VSS rail 1
+#   node bus          each node's drain line runs through the bus, where it is the keeper gate
+#                     of the turned half; the input lines run from their own side to their track
 #
-# The drain line of q runs on through the bus into the turned half, where it is the keeper's
-# gate, so each node has one such line and two input lines from the neighbouring stages.
+# Tier 1's gate contacts sit under the NMOS, next to the bus, so the gate lines stop short of the
+# devices. The riser (Metal3) carries q from the strap to tap1's gate and onto the reset drains.
+# Every column stands alone (no shared rail diffusion).
 
+set pp [pitch 0.13]
+set wc [expr {10 * $pp}]
+set u [expr {$wc / 6.0}]
 set pb [expr {$track_w + $track_s}]
 set yb [expr {10 * $pb + $track_w / 2.0}]
 
-# The lines beside the stage's and the tap buffer's columns need rail diffusions at both ends.
-foreach {name nf} [list stage_nf $stage_nf tap_nf $tap_nf] {
-    if {$nf % 2} { error "shard_core.tcl: $name = $nf, the layout needs an even number of fingers" }
-}
+# bus slots (x of each line in the bus, top half): the drain line, bb, keeper and ab gate lines;
+# the free slots 0 and 3 carry the turned half's a and b lines.
+proc slot {p} { return [expr {($p + 0.5) * $::u}] }
+set slot_d  [slot 1]
+set slot_bb [slot 2]
+set slot_kq [slot 4]
+set slot_ab [slot 5]
+set fill_slots [list [slot 0] [slot 3]]
 
-# tier 1 columns: ab, bb, keeper
-set col1 [list \
-    [list $in_p_w $in_n_w $stage_l $stage_nf] \
-    [list $in_p_w $in_n_w $stage_l $stage_nf] \
-    [list $keep_p_w $keep_n_w $stage_l $stage_nf]]
-set cw1 0
-foreach c $col1 { set cw1 [expr {max($cw1, [width [lindex $c 2] [lindex $c 3]])}] }
-set gw 0.25
-set p1 [expr {$cw1 + $gw}]
-# Lines sit a fixed offset either side of a gap's centre, clear of the node strips, so that a
-# half's lines and the turned half's interleave in the bus.
-set delta [snap [expr {min(0.39, $gw / 2.0 + [pitch $stage_l] - 0.265)}]]
-set e0 [expr {max(0.0, 0.46 - $delta)}]
+# tier 1 columns bb, keeper, ab at their gate lines' slots; ab's line jogs onto its column
+set gcol 1.67
+set xbb  $slot_bb
+set xkq  $slot_kq
+set xab  [expr {$xkq + $gcol}]
 
-# tier 2: tap buffer left of the centre line (q up), reset devices right of it
-set cwt1 [width $tap_l $tap_nf]
-set cwt2 [width $tap_l $tap_nf]
-set cwr  [width $rst_l $rst_nf]
-set cwi  [width $inv_l 1]
-set st 0.3
-set gt 0.3
-set gr 0.35
-set gi [expr {max(0.25, 0.74 - [pitch $rst_l])}]
-set aright [expr {$gr + $cwr + $gi + 0.15 + 0.42}]
-set bleft  [expr {$st + $cwt1 + $gt + $cwt2}]
-set cright [expr {$gr + $cwr + $gi + $cwi}]
+# riser in the gap between bb's and the keeper's PMOS
+set xr [expr {($xbb + $xkq) / 2.0}]
 
-set wc [expr {max(2 * $e0 + 3 * $p1, 2 * $aright + 0.92, $bleft + $cright + 0.62)}]
-set wc [snap [expr {ceil($wc * 20.0) / 20.0}]]
-set h [expr {$wc / 2.0}]
+# tier T: tap2, tap1 (its gate contact under the riser), inverter (drain on the gqbn line)
+set xt2 [expr {$xr - 2.18}]
+set xt1 [expr {$xr - 0.58}]
+set xgt2 [expr {$xt2 + 0.85}]
+set xgq [expr {$xr + 0.52}]
+set xi  [expr {$xgq + 0.255}]
+set xsp [expr {$xi + 0.195}]
 
-# vertical plan; the tap buffer's gate zone sits as low as its own devices allow
-proc finger {w nf} { return [expr {$w / double($nf)}] }
-set yr1 [expr {$yb + 0.55}]
-set wn1 0
-set wp1 0
-foreach c $col1 {
-    set wn1 [expr {max($wn1, [finger [lindex $c 1] [lindex $c 3]])}]
-    set wp1 [expr {max($wp1, [finger [lindex $c 0] [lindex $c 3]])}]
-}
-set ygn [expr {$yr1 + 0.55 + $wn1 + $g2p}]
-set ygp [expr {$ygn + 0.5}]
-set yq  [expr {($ygn + $ygp) / 2.0}]
-set yvr [expr {$ygp + $g2p + $wp1 + 0.55}]
-set ygpt [expr {$yvr + 0.55 + max([finger $tap1_p_w $tap_nf], [finger $tap2_p_w $tap_nf]) + $g2p}]
-set ygnt [expr {$ygpt + 0.6}]
-set yjt  [expr {($ygpt + $ygnt) / 2.0}]
-set ygpr [expr {$yvr + 0.55 + max([finger $rst_p_w $rst_nf], $inv_p_w) + $g2p}]
-set ygnr [expr {$ygpr + 0.6}]
-set yjr  [expr {($ygpr + $ygnr) / 2.0}]
-set yrst [expr {$ygnr + 0.6}]
-set yv2  [expr {max($ygnt + max([finger $tap1_n_w $tap_nf], [finger $tap2_n_w $tap_nf]), \
-                    $ygnr + max([finger $rst_n_w $rst_nf], $inv_n_w)) + $g2p + 0.55}]
-set ytop [expr {$yv2 + 0.55}]
+# tier R: pull-down drain and a pull-up drain under the riser
+set xrn $xr
+set xsn [expr {$xr - 0.5}]
+set xrp [expr {$xr - 0.51}]
+
+# vertical plan
+set yv   [expr {$yb + 0.25}]
+set yr1  [expr {$yv + 0.6}]
+set ynt1 [expr {$yr1 + 0.815 + max([finger $in_n], [finger $keep_n])}]
+set yq1  [expr {$ynt1 + 0.35}]
+set ypb1 [expr {$ynt1 + 0.7}]
+set yvra [expr {$ypb1 + max([finger $in_p], [finger $keep_p]) + 0.55}]
+
+set yptt [expr {$yvra + 0.55 + max([finger $tap1_p], [finger $tap2_p], [finger $inv_p]) + 0.005}]
+set yqt  [expr {$yptt + 0.22}]
+set ynbt [expr {$yptt + 0.75}]
+set yrb  [expr {$ynbt + max([finger $tap1_n], [finger $tap2_n], [finger $inv_n]) + 0.55}]
+
+set yntr [expr {$yrb + 0.55 + [finger $rst_n]}]
+set ygnr [expr {$yntr + 0.22}]
+set ygpr [expr {$yntr + 0.73}]
+set ypbr [expr {$yntr + 0.95}]
+set yvrc [expr {$ypbr + [finger $rst_p] + 0.55}]
+set ytop [expr {$yvrc + 0.55}]
 
 # ---------------------------------------------------------------------------------------------
 # half stage
@@ -243,119 +284,102 @@ drc off
 
 # rails
 rail ps 0 $wc $yr1
-rail ns 0 $wc $yvr
-rail ps 0 $wc $yv2
-rect m3 0 [expr {$yrst - 0.1}] $wc [expr {$yrst + 0.1}]
+rail ns 0 $wc $yvra
+rail ps 0 $wc $yrb
+rail ns 0 $wc $yvrc
 
-# VSS straps on the cell's edges, tied to the rails and to every shield above the bus's centre
-foreach x [list 0 $wc] {
-    rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $ytop
-    via1 $x $yr1
-    via1 $x $yv2
-    for {set m 0} {$m <= 5} {incr m} { via2 $x [expr {2 * $m * $pb}] }
+# lines from the bus: Metal1 in the bus, Metal2 beyond the via
+foreach x [list $slot_d $slot_bb $slot_kq $slot_ab] {
+    vwire m1 $x $yb [expr {$yv + 0.1}]
+    via1 $x $yv
 }
+foreach x $fill_slots { vwire m1 $x $yb $yr1 }
 
-# tier 1: input inverters from ab and bb, keeper from qb; each gate's line and the side of the
-# line that the column lies on
-set g0 [expr {($wc - 3 * $p1) / 2.0}]
-set xab [expr {$g0 + $p1 - $delta}]
-set xbb [expr {$g0 + $p1 + $delta}]
-set xkq [expr {$g0 + 3 * $p1 - $delta}]
-set xd  [expr {$g0 + $delta}]
-set qx {}
-foreach k {0 1 2} xr [list $xab $xbb $xkq] side {0 1 0} {
-    lassign [lindex $col1 $k] wp wn l nf
-    set xc [expr {$g0 + ($k + 0.5) * $p1}]
-    set n [device sg13_lv_nmos $wn $l $nf top 1 $xc $ygn]
-    set p [device sg13_lv_pmos $wp $l $nf bottom 1 $xc $ygp]
-    nodes_to $n $yq
-    nodes_to $p $yq
+# tier 1: gate lines onto the contacts under the NMOS, drains onto strap 1
+foreach {x sn sp xs} [list $xbb $in_n $in_p $slot_bb $xkq $keep_n $keep_p $slot_kq $xab $in_n $in_p $slot_ab] {
+    set n [device sg13_lv_nmos $sn $x top $ynt1]
+    set p [device sg13_lv_pmos $sp $x bottom $ypb1]
+    node_vias $n
+    node_vias $p
+    nodes_to $n $yq1
+    nodes_to $p $yq1
     rails_to $n $yr1
-    rails_to $p $yvr
-    set span [gates_joined $p $n $ygn $ygp]
-    set qx [concat $qx [dict get $n nodes] [dict get $p nodes]]
-
-    rect m2 [expr {$xr - 0.1}] [expr {-$yb - 0.1}] [expr {$xr + 0.1}] [expr {$ygn + 0.17}]
-    via1 $xr [expr {$ygn + 0.025}]
-    rect m1 $xr [expr {$ygn - 0.08}] [lindex $span $side] [expr {$ygn + 0.08}]
+    rails_to $p $yvra
+    via2 $x $yq1
+    shared_gates $n $p
+    set yg [gate $n bottom $x]
+    rect m1 [expr {$x - 0.15}] [expr {$yg - 0.16}] [expr {$x + 0.15}] [expr {$yg + 0.16}]
+    via1 $x $yg
+    jog $yv $xs $x
+    vwire m2 $x $yv $yg
 }
 
-# drain line, q strap, and q up to tier 2 on the centre line
-rect m2 [expr {$xd - 0.1}] [expr {-$yb - 0.1}] [expr {$xd + 0.1}] [expr {$yq + 0.145}]
-set qx [lsort -real -unique [concat $qx $xd $h]]
-foreach x $qx { via2 $x $yq }
-rect m3 [expr {$xd - 0.145}] [expr {$yq - 0.1}] [expr {[lindex $qx end] + 0.145}] [expr {$yq + 0.1}]
-rect m2 [expr {$h - 0.1}] $yq [expr {$h + 0.1}] [expr {$yjt + 0.145}]
+# drain line beside bb's column, strap 1 and the riser
+vwire m2 $slot_d $yv $yq1
+via2 $slot_d $yq1
+hwire m3 $yq1 [expr {$slot_d - 0.145}] [expr {$xab + 0.145}]
 
-# tap buffer: tap1 from q, tap2 onto the PH pin
-set xt1 [expr {$h - $st - $cwt1 / 2.0}]
-set xt2 [expr {$h - $st - $cwt1 - $gt - $cwt2 / 2.0}]
-set n1 [device sg13_lv_nmos $tap1_n_w $tap_l $tap_nf bottom 1 $xt1 $ygnt]
-set p1d [device sg13_lv_pmos $tap1_p_w $tap_l $tap_nf top 1 $xt1 $ygpt]
-set n2 [device sg13_lv_nmos $tap2_n_w $tap_l $tap_nf bottom 1 $xt2 $ygnt]
-set p2d [device sg13_lv_pmos $tap2_p_w $tap_l $tap_nf top 1 $xt2 $ygpt]
-foreach d [list $n1 $n2] { rails_to $d $yv2 }
-foreach d [list $p1d $p2d] { rails_to $d $yvr }
-foreach x [dict get $p1d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p1d via] [expr {$x + 0.1}] [dict get $n1 via] }
-foreach x [dict get $p2d nodes] { rect m2 [expr {$x - 0.1}] [dict get $p2d via] [expr {$x + 0.1}] $ytop }
+# tier T, PMOS next to VR rail A, NMOS next to VSS rail B
+set p2 [device sg13_lv_pmos $tap2_p $xt2 top $yptt]
+set n2 [device sg13_lv_nmos $tap2_n $xt2 bottom $ynbt]
+set p1 [device sg13_lv_pmos $tap1_p $xt1 top $yptt]
+set n1 [device sg13_lv_nmos $tap1_n $xt1 bottom $ynbt]
+set pi [device sg13_lv_pmos $inv_p $xi top $yptt left]
+set ni [device sg13_lv_nmos $inv_n $xi bottom $ynbt left]
+foreach d [list $p2 $p1 $pi] { rails_to $d $yvra; node_vias $d }
+foreach d [list $n2 $n1 $ni] { rails_to $d $yrb; node_vias $d }
+shared_gates $p2 $n2
+shared_gates $p1 $n1
+shared_gates $pi $ni
 
-# tap1's gate from q up
-set span [gates_joined $p1d $n1 $ygpt $ygnt]
-rect m1 [lindex $span 0] [expr {$ygpt - 0.08}] [expr {$h + 0.15}] [expr {$ygnt + 0.08}]
-via1 $h $yjt
+# tap1: gate onto the riser, drains (mid) onto tap2's gate
+side_contact $p1 $xr $yqt
+via1 $xr $yqt
+via2 $xr $yqt
+vwire m2 $xr [expr {$yqt - 0.36}] [expr {$yqt + 0.36}]
+vwire m2 $xt1 [dict get $p1 mid] [dict get $n1 mid]
+side_contact $p2 $xgt2 $yqt
+via1 $xgt2 $yqt
+hwire m2 $yqt $xgt2 $xt1
 
-# tap1's output onto tap2's gate
-set span2 [gates_joined $p2d $n2 $ygpt $ygnt]
-set xm [expr {[lindex $span2 1] + 0.13}]
-via1 $xm [expr {$ygpt + 0.025}]
-rect m2 $xm [expr {$ygpt - 0.075}] [lindex [dict get $p1d nodes] end] [expr {$ygpt + 0.125}]
+# tap2's drains and the PH line
+vwire m2 $xt2 [dict get $p2 mid] $ytop
 
-# reset pull-down and pull-up on q, joined to q up; a rail diffusion faces the inverter
-set xr [expr {$h + $gr + $cwr / 2.0}]
-set rnode [expr {1 - $rst_nf % 2}]
-set nr [device sg13_lv_nmos $rst_n_w $rst_l $rst_nf bottom $rnode $xr $ygnr]
-set pr [device sg13_lv_pmos $rst_p_w $rst_l $rst_nf top $rnode $xr $ygpr]
-rails_to $nr $yv2
-rails_to $pr $yvr
-foreach x [dict get $pr nodes] {
-    rect m2 [expr {$x - 0.1}] [expr {min([dict get $pr via], $yjt)}] [expr {$x + 0.1}] [expr {max([dict get $nr via], $yjt)}]
+# inverter: gate from the select line gqb (sel_p), drains onto the pull-up's gate (gqbn)
+set ygi [expr {$yptt + 0.375}]
+side_contact $pi $xsp $ygi
+via1 $xsp $ygi
+vwire m2 $xsp $ygi $yrb
+vwire m2 $xgq [dict get $pi mid] $ygpr
+
+# tier R: pull-down (gate from the select line gq, sel_n) and pull-up, their drains straight
+# onto the riser
+set nr [device sg13_lv_nmos $rst_n $xrn top $yntr]
+set pr [device sg13_lv_pmos $rst_p $xrp bottom $ypbr]
+rails_to $nr $yrb
+rails_to $pr $yvrc
+node_vias $nr
+node_vias $pr
+foreach d [list $nr $pr] {
+    foreach x [dict get $d nodes] {
+        via2 $x [dict get $d mid]
+        vwire m2 $x [expr {[dict get $d mid] - 0.36}] [expr {[dict get $d mid] + 0.36}]
+    }
 }
-rect m2 [expr {$h - 0.1}] [expr {$yjt - 0.1}] [expr {[lindex [dict get $pr nodes] end] + 0.1}] [expr {$yjt + 0.1}]
+set yrp [dict get $pr mid]
+hwire m3 $yrp [expr {$xrp - 0.51 - 0.145}] [expr {$xr + 0.145}]
+vwire m3 $xr [expr {$yq1 - 0.1}] [expr {$yrp + 0.1}]
+gate $nr top $xsn
+rect m1 [expr {$xsn - 0.15}] [expr {$ygnr - 0.16}] [expr {$xsn + 0.15}] [expr {$ygnr + 0.16}]
+via1 $xsn $ygnr
+vwire m2 $xsn $yrb $ygnr
+gate $pr bottom $xgq
+rect m1 [expr {$xgq - 0.15}] [expr {$ygpr - 0.16}] [expr {$xgq + 0.15}] [expr {$ygpr + 0.16}]
+via1 $xgq $ygpr
 
-# the pull-up's gate inverter
-set xil [expr {$h + $gr + $cwr + $gi}]
-set xid [expr {$xil + 0.15}]
-set xi  [expr {$xil + $cwi / 2.0}]
-set ni [device sg13_lv_nmos $inv_n_w $inv_l 1 bottom 0 $xi $ygnr]
-set pi [device sg13_lv_pmos $inv_p_w $inv_l 1 top 0 $xi $ygpr]
-rails_to $ni $yv2
-rails_to $pi $yvr
-rect m2 [expr {$xid - 0.1}] [dict get $pi via] [expr {$xid + 0.1}] [dict get $ni via]
-set ispan [gates_joined $pi $ni $ygpr $ygnr]
-
-# pull-up gate (inverter output) and pull-down gate (reset select line)
-set rspan [dict get $pr gate]
-via1 [expr {$xid - 0.33}] [expr {$ygpr + 0.025}]
-rect m2 [expr {$xid - 0.33}] [expr {$ygpr - 0.12}] $xid [expr {$ygpr + 0.17}]
-rect m1 [lindex $rspan 1] [expr {$ygpr - 0.08}] [expr {$xid - 0.33}] [expr {$ygpr + 0.08}]
-set xgq [expr {$xid - 0.42}]
-via1 $xgq [expr {$ygnr - 0.025}]
-rect m1 [lindex $rspan 1] [expr {$ygnr - 0.08}] $xgq [expr {$ygnr + 0.08}]
-rect m2 [expr {$xgq - 0.1}] [expr {$ygnr - 0.17}] [expr {$xgq + 0.1}] [expr {$yrst + 0.145}]
-
-# inverter input (the other reset select line)
-set xgb [expr {$xid + 0.42}]
-rect m1 [lindex $ispan 1] [expr {$yjr - 0.105}] $xgb [expr {$yjr + 0.105}]
-via1 $xgb $yjr
-rect m2 [expr {$xgb - 0.1}] [expr {$yjr - 0.145}] [expr {$xgb + 0.1}] [expr {$yrst + 0.145}]
-
-# NWell: tier 1 PMOS and the VR rail, then each tier 2 block up to its own gate zone
-set xi1 [expr {$xil + $cwi}]
-set xs [expr {($h - $st + $h + $gr) / 2.0}]
-set ynw [expr {$ygp + $g2p - 0.31}]
-rect nwell -1 $ynw [expr {$wc + 1}] [expr {min($ygpt, $ygpr) - $g2p + 0.31}]
-rect nwell [expr {$xi1 + 0.31 - $wc}] $ynw $xs [expr {$ygpt - $g2p + 0.31}]
-rect nwell $xs $ynw [expr {$xi1 + 0.31}] [expr {$ygpr - $g2p + 0.31}]
+# NWell: tier 1 PMOS, VR rail A and tier T PMOS; tier R PMOS and VR rail C
+rect nwell -1 $yq1 [expr {$wc + 1}] [expr {$yptt + 0.375}]
+rect nwell -1 [expr {$yntr + 0.475}] [expr {$wc + 1}] [expr {$ytop + 0.1}]
 
 # ---------------------------------------------------------------------------------------------
 # core: five stages in a row, each a half and the half turned, over the node bus
@@ -367,71 +391,107 @@ for {set i 0} {$i < 5} {incr i} {
     getcell shard_half 180 child 0 0 parent [snap [expr {($i + 1) * $wc}]] 0
 }
 
-# node bus: track k holds q_k for k < 5 and qb_(9-k) above that, so turning a stage maps q onto qb
-set xb0 -0.3
-set xb1 [expr {5 * $wc + 0.3}]
+# Node bus: q_i on track k of track_of, qb_i on 9 - k, so turning a stage maps q onto qb. Node
+# tracks end at the end lines, shields run on to the VSS straps.
+set xl [expr {-$u / 2.0}]
+set xe [expr {5 * $wc + $u / 2.0}]
+set xsl [expr {$xl - 2.4}]
+set xse [expr {$xe + 2.4}]
 for {set j 0} {$j <= 20} {incr j} {
     set y [expr {(10 - $j) * $pb}]
-    rect m3 $xb0 [expr {$y - $track_w / 2.0}] $xb1 [expr {$y + $track_w / 2.0}]
+    if {$j % 2} {
+        hwire m3 $y $xl $xe $track_w
+    } else {
+        hwire m3 $y [expr {$xsl - 0.15}] [expr {$xse + 0.15}] $track_w
+        via2 $xsl $y
+        via2 $xse $y
+    }
 }
-proc track {node} {
-    lassign $node kind i
-    set i [expr {($i + 5) % 5}]
-    set k [expr {$kind eq "q" ? $i : 9 - $i}]
+proc track {kind i} {
+    set k [lindex $::track_of [expr {($i + 5) % 5}]]
+    if {$kind eq "qb"} { set k [expr {9 - $k}] }
     return [expr {(9 - 2 * $k) * $::pb}]
 }
 
-# Where a half's risers, reset select lines and PH line land. Turned halves mirror x and y.
-proc at {i side x y} {
-    if {$side > 0} {
-        return [list [expr {$i * $::wc + $x}] $y]
-    }
-    return [list [expr {($i + 1) * $::wc - $x}] [expr {-$y}]]
+# A line from the bus edge on side s (1 top, -1 bottom) to its track, with the via stack there;
+# the rest of its slot is VSS Metal1 up to the far rail, so that every line has metal beside it
+# along the whole bus, whatever its length.
+proc line {x s kind i {fill 1}} {
+    set y [track $kind $i]
+    vwire m1 $x [expr {$y - $s * 0.15}] [expr {$s * $::yb}]
+    via1 $x $y vert
+    via2 $x $y
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
+    if {$fill} { vwire m1 $x [expr {$y - $s * 0.35}] [expr {-$s * $::yb}] }
 }
-set xlines [list $xab $xbb $xd]
 
 for {set i 0} {$i < 5} {incr i} {
-    # lines: ab, bb, drain and keeper gate (q side); a, b, drain and keeper gate (qb side)
-    set top [list [list qb [expr {$i - 1}]] [list q [expr {$i + 1}]] [list q $i]]
-    set bottom [list [list q [expr {$i - 1}]] [list qb [expr {$i + 1}]] [list qb $i]]
-    foreach side {1 -1} nets [list $top $bottom] {
-        foreach x $xlines net $nets {
-            lassign [at $i $side $x 0] xa
-            via2 $xa [track $net]
-        }
-    }
+    set x0 [expr {$i * $wc}]
+    # drain line of q_i, keeper gate of the turned half, and the same for qb_i
+    line [expr {$x0 + $slot_d}] 1 q $i 0
+    line [expr {$x0 + $slot_d}] -1 q $i 0
+    line [expr {$x0 + $slot_kq}] 1 qb $i 0
+    line [expr {$x0 + $slot_kq}] -1 qb $i 0
+    # bb and ab inputs (top), b and a inputs (turned half)
+    line [expr {$x0 + $slot_bb}] 1 q [expr {$i + 1}]
+    line [expr {$x0 + $slot_ab}] 1 qb [expr {$i - 1}]
+    line [expr {$x0 + $wc - $slot_bb}] -1 qb [expr {$i + 1}]
+    line [expr {$x0 + $wc - $slot_ab}] -1 q [expr {$i - 1}]
+}
 
-    # token pattern (1,1,0,0,0): stages 0 and 1 pull q up (gq = VSS, gqb = RST), the rest pull q
-    # down (gq = RST, gqb = VSS). The q side's select lines are gq then gqb, the qb side's gqb then gq.
+# end lines (VSS) one slot beyond the last lines, joined to rails 1; rails 1 and B run on to the
+# VSS straps, VR rails to the VR strap on the left
+set xvl [expr {$xsl - 0.6}]
+foreach s {1 -1} {
+    hwire m1 [expr {$s * $yr1}] [expr {$xsl - 0.15}] 0 0.5
+    hwire m1 [expr {$s * $yr1}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
+    hwire m1 [expr {$s * $yrb}] [expr {$xsl - 0.15}] 0 0.5
+    hwire m1 [expr {$s * $yrb}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
+    foreach y [list $yvra $yvrc] {
+        hwire m1 [expr {$s * $y}] [expr {$xvl - 0.15}] 0 0.5
+        hwire m1 [expr {$s * $y}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
+        via1 $xvl [expr {$s * $y}]
+    }
+    foreach x [list $xsl $xse] {
+        via1 $x [expr {$s * $yr1}]
+        via1 $x [expr {$s * $yrb}]
+    }
+}
+foreach x [list $xl $xe] { vwire m1 $x [expr {-$yr1}] $yr1 }
+foreach x [list $xsl $xse] { vwire m2 $x [expr {-$yrb - 0.25}] [expr {$yrb + 0.25}] 0.3 }
+vwire m2 $xvl [expr {-$yvrc - 0.25}] [expr {$yvrc + 0.25}] 0.3
+
+# RST lines (Metal4) over rails B, joined at the right end
+set xrs [expr {$xse + 0.6}]
+foreach s {1 -1} { hwire m4 [expr {$s * $yrb}] 0 [expr {$xrs + 0.15}] }
+vwire m4 $xrs [expr {-$yrb - 0.1}] [expr {$yrb + 0.1}] 0.3
+
+# Where a half's point lands. Turned halves mirror x and y.
+proc at {i side x y} {
+    if {$side > 0} { return [list [expr {$i * $::wc + $x}] $y] }
+    return [list [expr {($i + 1) * $::wc - $x}] [expr {-$y}]]
+}
+
+# Token pattern (1,1,0,0,0): stages 0 and 1 pull q up (gq = VSS, gqb = RST), the rest pull q
+# down (gq = RST, gqb = VSS). A half's pull-down select is gq on the q side and gqb on the qb
+# side, its inverter's select the other one.
+for {set i 0} {$i < 5} {incr i} {
     set gq [expr {$i < 2 ? "vss" : "rst"}]
     set gqb [expr {$i < 2 ? "rst" : "vss"}]
-    foreach side {1 -1} lines [list [list $gq $gqb] [list $gqb $gq]] {
-        foreach x [list $xgq $xgb] tie $lines {
-            lassign [at $i $side $x $yrst] xa ya
+    foreach side {1 -1} sels [list [list $gq $gqb] [list $gqb $gq]] {
+        foreach x [list $xsn $xsp] tie $sels {
+            # both ties carry the same Metal3 pad, so that every node sees the same metal
+            lassign [at $i $side $x $yrb] xa ya
+            via2 $xa $ya
+            rect m3 [expr {$xa - 0.18}] [expr {$ya - 0.21}] [expr {$xa + 0.18}] [expr {$ya + 0.21}]
             if {$tie eq "rst"} {
-                via2 $xa $ya
+                via3 $xa $ya
             } else {
-                lassign [at $i $side $x $yv2] xa yv
-                rect m2 [expr {$xa - 0.1}] $ya [expr {$xa + 0.1}] [expr {$yv + $side * 0.145}]
-                via1 $xa $yv
+                via1 $xa $ya
             }
         }
     }
 }
-
-# VR rails joined at the left end, RST lines at the right end
-set xv [expr {-0.8}]
-foreach s {1 -1} {
-    rect m1 [expr {$xv - 0.15}] [expr {$s * $yvr - 0.25}] 0 [expr {$s * $yvr + 0.25}]
-    via1 $xv [expr {$s * $yvr}]
-}
-rect m2 [expr {$xv - 0.15}] [expr {-$yvr - 0.25}] [expr {$xv + 0.15}] [expr {$yvr + 0.25}]
-set xs [expr {5 * $wc + 0.8}]
-foreach s {1 -1} {
-    rect m3 [expr {5 * $wc}] [expr {$s * $yrst - 0.1}] [expr {$xs + 0.15}] [expr {$s * $yrst + 0.1}]
-    via2 $xs [expr {$s * $yrst}]
-}
-rect m2 [expr {$xs - 0.15}] [expr {-$yrst - 0.145}] [expr {$xs + 0.15}] [expr {$yrst + 0.145}]
 
 # ---------------------------------------------------------------------------------------------
 # labels: ports on metal, ring nodes on their tracks
@@ -440,23 +500,22 @@ proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
 }
-set xph [lindex [dict get $p2d nodes] 0]
 for {set i 0} {$i < 5} {incr i} {
     foreach side {1 -1} ph [list [expr {2 * $i}] [expr {(2 * $i + 5) % 10}]] {
-        lassign [at $i $side $xph [expr {$ytop - 0.15}]] xa ya
+        lassign [at $i $side $xt2 [expr {$ytop - 0.15}]] xa ya
         pin ph$ph m2 [expr {$xa - 0.1}] [expr {$ya - 0.15}] [expr {$xa + 0.1}] [expr {$ya + 0.15}]
     }
 }
 for {set n 0} {$n < 10} {incr n} {
-    set y [track [list [expr {$n < 5 ? "q" : "qb"}] [expr {$n % 5}]]]
-    pin n$n m3 $xb0 [expr {$y - $track_w / 2.0}] [expr {$xb0 + 0.2}] [expr {$y + $track_w / 2.0}]
+    set y [track [expr {$n < 5 ? "q" : "qb"}] [expr {$n % 5}]]
+    pin n$n m3 $xl [expr {$y - $track_w / 2.0}] [expr {$xl + 0.2}] [expr {$y + $track_w / 2.0}]
 }
-pin vss m3 $xb0 [expr {-$track_w / 2.0}] [expr {$xb0 + 0.2}] [expr {$track_w / 2.0}]
-pin vr m2 [expr {$xv - 0.15}] -0.5 [expr {$xv + 0.15}] 0.5
-pin rst m2 [expr {$xs - 0.15}] -0.5 [expr {$xs + 0.15}] 0.5
+pin vss m2 [expr {$xsl - 0.15}] -0.5 [expr {$xsl + 0.15}] 0.5
+pin vr m2 [expr {$xvl - 0.15}] -0.5 [expr {$xvl + 0.15}] 0.5
+pin rst m4 [expr {$xrs - 0.15}] -0.5 [expr {$xrs + 0.15}] 0.5
 
 select top cell
-puts "shard_core: cell [snap [expr {5 * $wc}]] x [snap [expr {2 * $ytop}]] um (stage $wc um)"
+puts "shard_core: cell [snap [expr {$xrs - $xvl + 0.3}]] x [snap [expr {2 * $ytop}]] um (stage $wc um)"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
