@@ -1,7 +1,7 @@
 * core: the drawn shard_core alone on a 0.80 V bench rail, from its reset state; systematic phase.
 * The rail is a bench source through 2 Ohm with 9.6 pF of cap_cmim, in place of the regulator.
 * RST (VDD-level, 1 kOhm, 50 ps edge) falls at 2 ns; 40 cycles after the 100 ns lock limit need
-* 155 ns down to 0.78 GHz (ss cold runs at about 0.89 GHz). Figures from the post script
+* 155 ns down to 0.78 GHz (ss cold runs at about 1.22 GHz). Figures from the post script
 * (python3 -m measure mc): lock_ns, locked, freq_ghz, phase_err_t0_deg..t9, phase_err_max_deg;
 * op_vring_v from this deck.
 .param vring_set=0.8

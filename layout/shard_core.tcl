@@ -1,5 +1,7 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
+# signoff run signoff/shard_core.toml -j 2: 32.65 x 66.99 um, 18.15 fF of wire a ring node
+# (spread 0.69 %), systematic phase 0.18-0.23 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
 set in_n   {4    0.2  2}
@@ -19,11 +21,13 @@ set tap2_p {3.75 0.13 2}
 # rail contacts is a large part of a node's wire. The reset devices only hold the ring under reset
 # and get one.
 
-# node bus: ten node tracks between eleven VSS shields (Metal3), ten tracks from the top
-# (q0 .. q4 by the order below, then the qb nodes turned)
+# Node bus: ten node tracks between eleven VSS shields (Metal3). track_of gives the tracks of
+# q0..q4 counted from the top, and qb_i takes 9 - k. The lines beside a node's lines differ in
+# length from node to node with the track order; this order keeps the resulting couplings most
+# alike (systematic phase 0.21 deg at typical, 0.44 deg with 0 2 4 1 3).
 set track_w 0.2
 set track_s 0.6
-set track_of {0 2 4 1 3}
+set track_of {3 1 4 2 0}
 
 set out build/layout/shard_core.gds
 
@@ -94,8 +98,8 @@ proc rail {tap x0 x1 y} {
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc finger {size} { lassign $size w l nf; return [expr {$w / double($nf)}] }
 
-# One generator cell per size, without gate contacts (the gates get their own poly bar and contact
-# beside the device) and with partial source and drain contacts.
+# One generator cell per size, without gate contacts (each gate gets its own poly bar or shared
+# poly and one contact) and with partial source and drain contacts.
 set cells [dict create]
 proc mos {type size} {
     lassign $size w l nf
@@ -234,7 +238,8 @@ set slot_kq [slot 4]
 set slot_ab [slot 5]
 set fill_slots [list [slot 0] [slot 3]]
 
-# tier 1 columns bb, keeper, ab at their gate lines' slots; ab's line jogs onto its column
+# tier 1 columns bb, keeper, ab at their gate lines' slots (1.67 um is the closest pitch of two
+# columns); ab's line jogs onto its column
 set gcol 1.67
 set xbb  $slot_bb
 set xkq  $slot_kq
@@ -392,7 +397,8 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # Node bus: q_i on track k of track_of, qb_i on 9 - k, so turning a stage maps q onto qb. Node
-# tracks end at the end lines, shields run on to the VSS straps.
+# tracks end at the end lines, shields run on to the VSS straps. The straps stand 2.4 um beyond
+# the end lines, clear of the end stages' ab columns, which reach 1.1 um past their stage.
 set xl [expr {-$u / 2.0}]
 set xe [expr {5 * $wc + $u / 2.0}]
 set xsl [expr {$xl - 2.4}]
