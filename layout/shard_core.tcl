@@ -1,7 +1,7 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
-# signoff run signoff/shard_core.toml -j 2: 32.65 x 66.99 um, 18.15 fF of wire a ring node
-# (spread 0.69 %), systematic phase 0.18-0.23 deg over the corners
+# signoff run signoff/shard_core.toml -j 2: 32.65 x 66.99 um, 17.99 fF of wire a ring node
+# (spread 0.69 %), systematic phase 0.19-0.23 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
 set in_n   {4    0.2  2}
@@ -24,7 +24,8 @@ set tap2_p {3.75 0.13 2}
 # Node bus: ten node tracks between eleven VSS shields (Metal3). track_of gives the tracks of
 # q0..q4 counted from the top, and qb_i takes 9 - k. The lines beside a node's lines differ in
 # length from node to node with the track order; this order keeps the resulting couplings most
-# alike (systematic phase 0.21 deg at typical, 0.44 deg with 0 2 4 1 3).
+# alike (systematic phase 0.21 deg at typical, 0.44 deg with 0 2 4 1 3, by
+# signoff sim signoff/shard_core.toml core --corner tt).
 set track_w 0.2
 set track_s 0.6
 set track_of {3 1 4 2 0}
@@ -397,16 +398,18 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # Node bus: q_i on track k of track_of, qb_i on 9 - k, so turning a stage maps q onto qb. Node
-# tracks end at the end lines, shields run on to the VSS straps. The straps stand 2.4 um beyond
+# tracks end just past the outermost lines, shields run on to the VSS straps. The straps stand 2.4 um beyond
 # the end lines, clear of the end stages' ab columns, which reach 1.1 um past their stage.
 set xl [expr {-$u / 2.0}]
 set xe [expr {5 * $wc + $u / 2.0}]
+set xt0 [expr {$u / 2.0 - 0.3}]
+set xt1 [expr {5 * $wc - $u / 2.0 + 0.3}]
 set xsl [expr {$xl - 2.4}]
 set xse [expr {$xe + 2.4}]
 for {set j 0} {$j <= 20} {incr j} {
     set y [expr {(10 - $j) * $pb}]
     if {$j % 2} {
-        hwire m3 $y $xl $xe $track_w
+        hwire m3 $y $xt0 $xt1 $track_w
     } else {
         hwire m3 $y [expr {$xsl - 0.15}] [expr {$xse + 0.15}] $track_w
         via2 $xsl $y
@@ -514,7 +517,7 @@ for {set i 0} {$i < 5} {incr i} {
 }
 for {set n 0} {$n < 10} {incr n} {
     set y [track [expr {$n < 5 ? "q" : "qb"}] [expr {$n % 5}]]
-    pin n$n m3 $xl [expr {$y - $track_w / 2.0}] [expr {$xl + 0.2}] [expr {$y + $track_w / 2.0}]
+    pin n$n m3 $xt0 [expr {$y - $track_w / 2.0}] [expr {$xt0 + 0.2}] [expr {$y + $track_w / 2.0}]
 }
 pin vss m2 [expr {$xsl - 0.15}] -0.5 [expr {$xsl + 0.15}] 0.5
 pin vr m2 [expr {$xvl - 0.15}] -0.5 [expr {$xvl + 0.15}] 0.5
