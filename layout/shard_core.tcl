@@ -1,6 +1,6 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
-# signoff run signoff/shard_core.toml -j 2: 32.65 x 66.99 um, 17.99 fF of wire a ring node
+# signoff run signoff/shard_core.toml -j 2: 32.65 x 67.19 um, 17.99 fF of wire a ring node
 # (spread 0.69 %), systematic phase 0.19-0.23 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
@@ -524,7 +524,8 @@ pin vr m2 [expr {$xvl - 0.15}] -0.5 [expr {$xvl + 0.15}] 0.5
 pin rst m4 [expr {$xrs - 0.15}] -0.5 [expr {$xrs + 0.15}] 0.5
 
 select top cell
-puts "shard_core: cell [snap [expr {$xrs - $xvl + 0.3}]] x [snap [expr {2 * $ytop}]] um (stage $wc um)"
+lassign [box values] x0 y0 x1 y1
+puts "shard_core: cell [snap [expr {$x1 - $x0}]] x [snap [expr {$y1 - $y0}]] um (stage $wc um)"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
