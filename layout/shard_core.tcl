@@ -1,7 +1,7 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
-# signoff run signoff/shard_core.toml -j 2: 32.65 x 67.19 um, 17.99 fF of wire a ring node
-# (spread 0.69 %), systematic phase 0.19-0.23 deg over the corners
+# signoff run signoff/shard_core.toml -j 2: 33.25 x 67.19 um, 17.98 fF of wire a ring node
+# (spread 0.70 %), systematic phase 0.22-0.27 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
 set in_n   {4    0.2  2}
@@ -24,7 +24,7 @@ set tap2_p {3.75 0.13 2}
 # Node bus: ten node tracks between eleven VSS shields (Metal3). track_of gives the tracks of
 # q0..q4 counted from the top, and qb_i takes 9 - k. The lines beside a node's lines differ in
 # length from node to node with the track order; this order keeps the resulting couplings most
-# alike (systematic phase 0.21 deg at typical, 0.44 deg with 0 2 4 1 3, by
+# alike and halves the systematic phase of 0 2 4 1 3 (0.21 against 0.44 deg at typical, by
 # signoff sim signoff/shard_core.toml core --corner tt).
 set track_w 0.2
 set track_s 0.6
@@ -449,8 +449,9 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # end lines (VSS) one slot beyond the last lines, joined to rails 1; rails 1 and B run on to the
-# VSS straps, VR rails to the VR strap on the left
+# VSS straps, VR rails to the VR straps, one at each end
 set xvl [expr {$xsl - 0.6}]
+set xvr [expr {$xse + 1.2}]
 foreach s {1 -1} {
     hwire m1 [expr {$s * $yr1}] [expr {$xsl - 0.15}] 0 0.5
     hwire m1 [expr {$s * $yr1}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
@@ -458,8 +459,9 @@ foreach s {1 -1} {
     hwire m1 [expr {$s * $yrb}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
     foreach y [list $yvra $yvrc] {
         hwire m1 [expr {$s * $y}] [expr {$xvl - 0.15}] 0 0.5
-        hwire m1 [expr {$s * $y}] [expr {5 * $wc}] [expr {$xse + 0.15}] 0.5
+        hwire m1 [expr {$s * $y}] [expr {5 * $wc}] [expr {$xvr + 0.15}] 0.5
         via1 $xvl [expr {$s * $y}]
+        via1 $xvr [expr {$s * $y}]
     }
     foreach x [list $xsl $xse] {
         via1 $x [expr {$s * $yr1}]
@@ -468,7 +470,7 @@ foreach s {1 -1} {
 }
 foreach x [list $xl $xe] { vwire m1 $x [expr {-$yr1}] $yr1 }
 foreach x [list $xsl $xse] { vwire m2 $x [expr {-$yrb - 0.25}] [expr {$yrb + 0.25}] 0.3 }
-vwire m2 $xvl [expr {-$yvrc - 0.25}] [expr {$yvrc + 0.25}] 0.3
+foreach x [list $xvl $xvr] { vwire m2 $x [expr {-$yvrc - 0.25}] [expr {$yvrc + 0.25}] 0.3 }
 
 # RST lines (Metal4) over rails B, joined at the right end
 set xrs [expr {$xse + 0.6}]
