@@ -14,7 +14,7 @@
 *    current sink, no load conductance. The sink is I = Iset x tanh(v/50 mV): exactly Iset at the
 *    rail (its conductance there is Iset/50mV x sech^2(14) = 1e-13 S) and zero only near 0 V, so the
 *    operating point converges; an ideal sink with the DAC copy failed every homotopy at ss_cold
-*    (docs/design-notes.md). Iset is the voltage of a bench source, set by `alter` from the figures of
+*    (doc/design-notes.md). Iset is the voltage of a bench source, set by `alter` from the figures of
 *    part 1 (not a typed-in number); an explicit operating point is checked (copy within 10 mV of its
 *    vset) before each ac analysis. The loop is opened at fb by an L-C break (1 MH from vring to
 *    fb closes it at DC, 1 F from fb to the test source drives it at AC; fb is a gate, so the break

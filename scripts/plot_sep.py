@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Plot the separation curve for the datasheet: docs/sep-curve.png from a sep_curve.csv.
+"""Plot the separation curve for the datasheet: doc/sep-curve.png from a sep_curve.csv.
 
     python3 scripts/plot_sep.py [CSV] [PNG] [--source TEXT]
 
 CSV defaults to build/signoff/shard.sim.sep/spec/sep/tt/sep_curve.csv (what `signoff sim
-signoff/shard.toml sep --corner tt` leaves), PNG to docs/sep-curve.png. The CSV is measure/sep.py's:
+signoff/shard.toml sep --corner tt` leaves), PNG to doc/sep-curve.png. The CSV is measure/sep.py's:
 kind (rise, fall, ring_rise, ring_fall), s_ps, d_ps. The bench's curves are lines, each ending (x) at
 the largest separation at which the chain still holds its state; the ring's pairs from the lock
 transient are points (most fall on the locked point).
@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CSV = ROOT / "build/signoff/shard.sim.sep/spec/sep/tt/sep_curve.csv"
-DEFAULT_PNG = ROOT / "docs/sep-curve.png"
+DEFAULT_PNG = ROOT / "doc/sep-curve.png"
 
 
 def read_curve(path):
