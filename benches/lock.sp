@@ -10,8 +10,6 @@
 * Figures from the post script (measure/): lock_ns, locked, rail_settle_ns, freq_ghz, vring_v,
 * phase_err_t0_deg..t9, phase_err_max_deg, power_mw. From this deck: held_*_pct (distance from the
 * forced rail, % of VRING) and op_vring_v.
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 .param code=16

@@ -3,8 +3,6 @@
 * it converged and that the held stages hold); RST released at 2 ns, run to tstop.
 * Figures from the post script (measure/): lock_ns, locked, freq_ghz, phase_err_t0_deg..t9,
 * phase_err_max_deg; from this deck: op_vring_v and held_*_pct.
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 .param code=16

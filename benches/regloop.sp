@@ -21,8 +21,6 @@
 *    loads nothing). Loop gain T = -v(vring)/v(fb).
 * Prints: iload_ma, iload_reset_ma, vring_drift_mv, ring_cycles, pm_deg (running current),
 * ugf_mhz, pm_reset_deg, ugf_reset_mhz, dc_gain_db (T at 10 Hz, the lower of the two currents).
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 .param code=16

@@ -15,8 +15,6 @@
 *    |vring(vdd_max) - vring(vdd_min)|.
 * Prints: iload0_ma, iload31_ma, settle_up_ns, settle_down_ns, settle_ns, dvring0_mv, dvring31_mv,
 * dvring_mv.
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 * macro on (1) or off (0); macro code; step codes from ca to cb; load resistor and DC sink

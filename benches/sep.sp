@@ -10,8 +10,7 @@
 *    Every stage's (S, D), cycle by cycle, is the cross-check (sep_ring.raw); the locked ring's node
 *    voltages are the chain's starting state.
 * 2. Chain: eight real shard_stage, i-4 .. i+3, every node loaded as in the ring (its neighbours'
-*    input inverters, a tap buffer into 3 fF + 20 fF, a shard_tokrst with its gates at VSS, 5 fF of
-*    wire). All its nodes start from the locked ring's, 510 degrees before stage i fires (.ic, set
+*    input inverters, a tap buffer into 1.5 fF + 20 fF, a shard_tokrst with its gates at VSS). All its nodes start from the locked ring's, 510 degrees before stage i fires (.ic, set
 *    from the ring run), so each stage brings the ring's own history into the measured firing. The
 *    far inputs q(i-5) and q(i+4) come from stage-sized inverters driven by pulse sources (50 ps
 *    edges, 1 kOhm), timed at run time to cross where the ring's own nodes cross.
@@ -36,8 +35,9 @@
 * slower than the ring it copies.
 * Run: signoff sim signoff/shard.toml sep --corner tt
 
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
+.include ../spice/shard_stage.sp
+.include ../spice/shard_tokrst.sp
+.include ../spice/shard_tapbuf.sp
 
 .param vring=0.80
 * RST release of the ring run; 1 s holds the ring in reset while the chain runs
@@ -80,18 +80,18 @@ Xsp1   q0   qb0   qbp2  qp2  qp1  qbp1  vr 0 shard_stage
 Xsp2   qp1  qbp1  qbp3  qp3  qp2  qbp2  vr 0 shard_stage
 Xsp3   qp2  qbp2  qbp4  qp4  qp3  qbp3  vr 0 shard_stage
 
-* what a ring node carries besides the stages (shard_ring, shard_core, the lock bench): reset
-* devices (off), a tap buffer into 3 fF of wire and 20 fF, 5 fF of node wire
+* what a ring node carries besides the stages: reset devices (off), a tap buffer into 1.5 fF of wire
+* and 20 fF. No node wire: the schematic's pre-layout junction areas are larger than the drawn ones
+* by about the extracted node wire (18 fF), and the extracted core and the schematic without wire
+* run within 0.2% of each other (lock bench, tt, code 16).
 .subckt sep_nodeload q qb vr vss
 Xr    q  qb  vss vss vr vss shard_tokrst
 Xtq   q  tq  vr vss shard_tapbuf
 Xtqb  qb tqb vr vss shard_tapbuf
-Cwtq  tq  vss 3f
-Cwtqb tqb vss 3f
+Cwtq  tq  vss 1.5f
+Cwtqb tqb vss 1.5f
 XCtq  tq  vss cap_cmim w=3.6u l=3.6u
 XCtqb tqb vss cap_cmim w=3.6u l=3.6u
-Cwq   q  vss 5f
-Cwqb  qb vss 5f
 .ends sep_nodeload
 XLm5 qm5 qbm5 vr 0 sep_nodeload
 XLm4 qm4 qbm4 vr 0 sep_nodeload
@@ -106,8 +106,8 @@ XLp4 qp4 qbp4 vr 0 sep_nodeload
 
 * a stage-sized inverter: the drivers, and the input inverters of the stages beyond the ends
 .subckt sep_inv in out vr vss
-XMp out in vr  vr  sg13_lv_pmos w=4.5u l=0.13u ng=2
-XMn out in vss vss sg13_lv_nmos w=3u   l=0.13u ng=2
+XMp out in vr  vr  sg13_lv_pmos w=7.2u l=0.13u ng=2
+XMn out in vss vss sg13_lv_nmos w=4u   l=0.2u  ng=2
 .ends sep_inv
 * i-5's b and bb inverters on qm4/qbm4, i+4's a and ab inverters on qp3/qbp3, each into about a
 * ring node's capacitance

@@ -3,8 +3,6 @@
 * runs to tstop; the post script (measure/) takes the frequency from the last 10 ns of the ten
 * taps and prints freq_lo_ghz, freq_hi_ghz and dfreq_pct = |f_hi - f_lo| / f_lo x 100.
 * The code pins and RST are VDD-level logic and follow the supply of each run.
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 .param code=16

@@ -4,8 +4,6 @@
 * starts), RST released at 2 ns, run to 52 ns: lock takes under 5 ns at every corner seen, and
 * the frequency and supply power are taken over the last 20 ns of ten taps (11 or more cycles
 * down to 0.55 GHz).
-.include ../spice/shard_ring.sp
-.include ../spice/shard_core.sp
 .include ../spice/shard_top.sp
 
 .param code=16
