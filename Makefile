@@ -6,6 +6,8 @@
 #   make sim BENCH=lock CORNER=tt [AT=code=0]   one bench at one corner while designing
 #   make layout     the core's GDS (build/layout/shard_core.gds) from layout/shard_core.tcl
 #   make layout-png the picture doc/shard_core-layout.png
+#   make plots      doc/sep-curve.png from a sep run at typical; installs matplotlib for it
+#   make crossings  each block's shortest bench once at the corner crossings (outside CI)
 #
 # Needs ngspice, Magic, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy and pytest, and the
 # sign-off command `signoff` (only its last line SIGNOFF PASS is a sign-off).
@@ -19,7 +21,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's Python module, for the layout picture
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: demo test pytest signoff sim layout layout-png clean
+.PHONY: demo test pytest signoff sim layout layout-png plots crossings clean
 
 demo:
 	@mkdir -p build
@@ -52,6 +54,25 @@ layout:
 
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/shard_core.gds shard_core doc/shard_core-layout.png 500
+
+# matplotlib is used only here, so the target installs it
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check "matplotlib>=3.8"
+	rm -rf build/signoff/shard.sim.sep
+	signoff sim signoff/shard.toml sep --corner tt
+	$(PYTHON) scripts/plot_sep.py
+
+# one-off, outside CI: the DAC, regulator, core and macro benches at the crossings of the ranges
+CROSSINGS = ss_cold_1v32 ff_hot_1v08 ff_hot_slowrc ss_cold_fastrc
+crossings: layout
+	mkdir -p build/crossings
+	for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings/shard.toml dac --corner $$c --out build/crossings/dac_$$c > build/crossings/dac_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard.toml regloop --corner $$c --out build/crossings/regloop_$$c > build/crossings/regloop_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard.toml lock --corner $$c --out build/crossings/lock_$$c > build/crossings/lock_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard_core.toml core --corner $$c --out build/crossings/core_$$c > build/crossings/core_$$c.log 2>&1; \
+	done
+	grep -h "^row" build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,153 @@
+SHARD design review
+===================
+
+The findings of the design reviews and the test or run in this project that covers each fix. R1
+to R13 were found on the plan before any circuit existed, S1 on the plan's trim rules, and F1 to F7
+on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
+``.ci/run`` makes it; figures are from the extracted core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - Phase figures averaged over the 20 cycles straight after lock keep up to 0.9 deg of the
+       lock's ringing tail, most of the extracted budget, and vary from seed to seed.
+     - major
+     - Phase figures come from the last 20 cycles of a run, and every run leaves at least 40
+       cycles after the 100 ns lock limit.
+     - tests/test_ring.py cases mc_ringdown and mc_cycles_39; every lock, mc and core run of the
+       CI run leaves 40 cycles (the measurement fails otherwise).
+   * - R2
+     - An open-loop separation bench shows no hump, so sep_hump fails or measures an artefact.
+     - major
+     - Five real stages and a sixth that acknowledges stage i+2 one stage delay after it fires,
+       started from the locked ring's node voltages.
+     - benches/sep.sp, cross-checked against the ring's (S, D) pairs; the hump is still 0 ps,
+       three attempts in doc/design-notes.md, pending.
+   * - R3
+     - Holding every node within 10% under reset needs reset devices ten times an input device on
+       every node.
+     - major
+     - Only the unfought stages 1, 3 and 4 must hold; stages 0 and 2 may sit anywhere.
+     - Project row reset_hold at every corner, codes 0 and 31 (8.5% worst, CI run).
+   * - R4
+     - The largest signed, mean-removed error is never negative, so one tap at -2.0 deg and nine
+       at +0.22 deg read 0.22.
+     - major
+     - phase_err_max_deg is the largest absolute error.
+     - tests/test_ring.py case mc_unequal.
+   * - R5
+     - With only leaves listed, the drawn core would never get its layout key and the macro rows
+       would be simulated on the schematic.
+     - critical
+     - shard_core is a listed cell with its layout; stage, reset and tap buffer are no longer
+       listed; the decks include shard_top only.
+     - CI run: the cells.spice of every lock, mc and trim run holds "shard_core, extracted by
+       Magic"; signoff/shard_core.toml signs off DRC, LVS and its rows.
+   * - R6
+     - A truncated raw file gave a passing lock time.
+     - critical
+     - The measurement checks each raw file against its own analysis's stop time and every saved
+       vector, and exits non-zero; an unlocked ring prints locked = 0 and no lock_ns.
+     - tests/test_rawfile.py and tests/test_ring.py (truncated, garbled, short, missing vector,
+       missing or truncated power-up file).
+   * - R7
+     - A ring parked at uneven spacing counted as locked.
+     - major
+     - Lock also needs every tap within 12 deg of its place.
+     - tests/test_ring.py case lock_stuck.
+   * - R8
+     - The start-up's final value and the regulator's load under reset were undefined.
+     - major
+     - The final value is VRING's mean over the last 100 ns of the power-up with RST held; regloop
+       also runs at the reset-state current.
+     - Rows startup (131 ns worst) and reg_pm_reset (82.3 deg worst), CI run.
+   * - R9
+     - The trim counter's first flip-flop cannot toggle at the frequencies the search visits.
+     - major
+     - A transistor divide-by-2 as the counter's first stage.
+     - Not built yet (shard_div2 in signoff/pending).
+   * - R10
+     - With a pure current-sink load the regulator had 25-40 deg of phase margin.
+     - critical
+     - A Miller cap_cmim from the pass gate to VRING sets the crossing.
+     - Rows reg_pm (81.1 deg worst) and reg_pm_reset, every corner, codes 0 and 31, CI run.
+   * - R11
+     - A 1.5 deg ring and 1.0 deg tap buffer split of the random phase cannot be bought within
+       5 mW.
+     - major
+     - Budget ring 2.8, tap buffer 1.5, rss 3.2 deg; the 2 deg stretch is expected unmet.
+     - Rows phase_rand_t0..t9 (2.68 deg worst tap, CI run); the stretch rows are printed, missed
+       on 7 of 10 taps.
+   * - R12
+     - The CI budget did not follow from measured runs.
+     - major
+     - Every bench's CPU measured and recorded; mismatch runs on a short bench.
+     - doc/design-notes.md, "CPU time"; scripts/cpu_sum.tcl on the CI run's folders.
+   * - R13
+     - The DAC's range may not cover the ring's corner spread.
+     - major
+     - f at codes 0 and 31 printed at every corner; the ring made faster (see F1).
+     - Rows reach_low and reach_high (see F1).
+   * - S1
+     - The plan gave no REFCLK frequency, count window, target or settling wait, and its model
+       settled at once, so logic counting before the rail settles would pass its own bench.
+     - major
+     - doc/trim.md fixes REFCLK 50.000 MHz +-100 ppm, a 64-cycle window, a target of 1280, a
+       16-cycle wait after each code step, a wrong-REFCLK bench case, the tester's refusal of codes 0
+       and 31, and a model with the rail's settling.
+     - Not built yet (trim_refclk_rule in signoff/pending).
+   * - F1
+     - The first ring was about 30% too slow: 2.000 GHz at typical needed code 28, and ss_hot and
+       ss_cold never reached it (1.678 and 1.594 GHz at code 31).
+     - critical
+     - Stage NMOS at L = 0.2 um and PMOS at 0.13 um, tap buffer input NMOS at 0.2 um, a drawn core
+       with 18 fF a node; 2.000 GHz at typical now at code 17. Still short at ss_cold (1.920 GHz)
+       after three recorded attempts; a faster ring at this spread would lose reach_low.
+     - Project rows reach_low (met, 1.914 GHz worst) and reach_high (missed, pending with three
+       attempts in doc/design-notes.md), CI run.
+   * - F2
+     - Project files named issues and the plan, which point nowhere in a clone.
+     - minor
+     - Pending reasons say what is missing; the measurement's definitions are written in
+       measure/ring.py.
+     - A text search of the project for issue numbers and the plan's file names finds none.
+   * - F3
+     - The review table was not where the specification asks and had no severity.
+     - minor
+     - This file; one documentation folder, doc/.
+     - This file.
+   * - F4
+     - CI took 2,530 s on an 8-core machine of this project, and a later machine may have 2
+       cores; the extracted core adds to every run.
+     - major
+     - The lock bench's power-up runs at 1 ns steps and its lock from the reset operating point;
+       shorter supply, regloop and regstep runs; a DAC string of 39 segments; single-finger
+       devices in the layout; the mismatch runs on the extracted core alone.
+     - doc/design-notes.md, "CPU time": both sign-off runs measured side by side on this machine.
+   * - F5
+     - The lock window was judged on each tap's offset from PH0, so PH0's own error moved every
+       tap's window: a ring locked with PH0 at +4.9 deg and PH4 at -7.8 deg read unlocked.
+     - major
+     - The 12 deg window is judged on the offsets less their ten-tap mean; the 2 deg settling rule
+       stays on the offsets from PH0.
+     - tests/test_ring.py cases mc_ph0_early and mc_ph0_late (lock at 1.3 ns), lock_stuck still
+       unlocked, mc_ringdown pins the settling rule.
+   * - F6
+     - The mismatch runs took code 16, but random phase grows as the rail falls and the trimmed
+       code moves with the redesign.
+     - major
+     - Code 16 stays while it is at or below the trimmed code of tt and ss_hot.
+     - Trim bench, CI run: trimmed codes tt 17, ss_hot 31, so code 16 is the harder case.
+   * - F7
+     - Scripts are Python where the customer prefers Tcl.
+     - minor
+     - New scripts are Tcl (layout, capacitance report, CPU sum); the measurement's port is
+       planned with the trim part.
+     - Not built yet for the measurement and the trim search.

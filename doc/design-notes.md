@@ -1,13 +1,16 @@
 # SHARD design notes
 
-Each design failure met while building the first cut, with its cause and fix; each attempt at a
-limit still missed, with the figure it gave; and the CPU times that set the CI budget (design
-review R12). All figures are schematic (estimated wire loads), from ngspice runs on the kit's
-models; the run or deck that gave each is named beside it. Exploration decks ran in a run folder
-outside the project with the project's subcircuits and an ideal rail where said so; the benches'
-figures come from `signoff sim signoff/shard.toml BENCH --corner C`.
+Each design failure met while building SHARD, with its cause and fix; each attempt at a limit still
+missed, with the figure it gave; the corner crossings; and the CPU times that set the CI budget.
+The run or deck that gave each figure is named beside it. "CI run" is `signoff run` on
+signoff/shard.toml and signoff/shard_core.toml as `.ci/run` makes it. Figures of the first cut are
+schematic with estimated wire loads; figures of this revision are from the extracted core unless
+marked schematic.
 
-## Core: stage, reset, tap buffer
+## Core: the first cut
+
+The first cut had every stage device at L = 0.15 um (3.5 um NMOS, PMOS/NMOS 2.0), 14 um reset
+pull-ups, a 3 um / 4.5 um tap buffer input and 5 fF of estimated wire on each node. Its notes:
 
 ### 1. First ring far below 2 GHz
 First cut: input devices 1 um / 2 um, L = 0.13 um, one finger, keepers 1.5x, 6 fF per node, small
@@ -70,6 +73,78 @@ subcircuit's port takes its parent's net name. Fix: `v(xdut.xcore.n1)`.
 ### 8. Supply bench: a measure lost across runs
 `dvring_mv` failed: the first run's measure lives in the first run's plot, which the second run
 replaces. Fix: kept in a control-language variable.
+
+
+## Core: the drawn core
+
+The core was resized to run faster at the same rail and then drawn. All figures in this part come
+from exploration decks in a run folder outside the project (the project's subcircuits, one
+parameter set at a time, on an ideal rail through 0.1 Ohm with 10 pF) unless a bench is named.
+
+### 9. The kit's lv devices and their length
+Current per um at V_GS = V_DS, in uA (DC operating points, the kit's corner models):
+
+| L (um) | NMOS ss_cold 0.9 V | NMOS ff_hot 0.7 V | PMOS ss_cold 0.9 V | PMOS ff_hot 0.7 V |
+|---|---|---|---|---|
+| 0.13 | 107.7 | 79.9 | 59.3 | 51.1 |
+| 0.15 | 115.6 | 86.2 | 52.0 | 40.5 |
+| 0.20 | 127.0 | 91.1 | 42.4 | 29.5 |
+| 0.25 | 127.6 | 87.6 | 36.6 | 24.3 |
+
+The lv NMOS has a strong threshold roll-up: it carries most current at L = 0.2-0.25 um, and there a
+length error barely moves it. The kit's mismatch model draws the length with a 2 nm sigma per
+instance whatever the width, so a device on the steep part of the roll-up (NMOS at 0.13 um) is
+badly matched however wide it is drawn. The PMOS has no such peak and gets faster as it gets
+shorter, but its spread between the slow cold and the fast hot corner grows fast below 0.15 um
+(the ratio of the two columns is 1.16 at 0.13 um and 1.41 at 0.20 um). That spread is what limits
+the ratio f(ss_cold, 0.9 V) / f(ff_hot, 0.7 V) that the trim range needs.
+
+### 10. Tap buffer mismatch came from its NMOS
+The first cut's tap buffer input (3 um NMOS at L = 0.13 um) dominated the random phase: a smaller
+one (2 um / 2 um) took the ring from 2.43 to 4.03 deg rms (12 seeds, tt, 0.8 V, every device
+mismatched), and the same 3 um NMOS at L = 0.2 um took it down to 2.04 deg. Cause: note 9. Fix: the
+tap buffer's first NMOS is 2 um at L = 0.2 um (2.43 deg rms with 1.5 um less gate width on the node).
+
+### 11. Reset pull-ups need the stage's NMOS fight
+With the stage's NMOS at 4 um the 14 um pull-ups held stage 3's high node only 11-14% from its rail.
+NMOS-only reset devices (5-10 um) left it 18-51% low, since that node fights one input NMOS with
+only its own PMOS and keeper (a pull-down cannot help it). Pull-ups from VDD instead of the ring
+rail held it at 6% with 8 um and gained 2.6% of frequency, but would change the reset block's
+ports and inject current into VRING under reset, so they were not taken. Fix: 18 um pull-ups on
+the ring rail, 8.5% worst at every corner (lock bench, CI run).
+
+### 12. A stage at L = 0.13 um does not hold against one input
+A lone stage held against one input (40 ns, ideal sources, 100 fF a node) at tt, 0.8 V: every
+device at L = 0.13 um with PMOS/NMOS 1.5 held (q 0.41 V, qb 0.23 V) but at 2.0, 2.5 and 3.0 the
+two nodes collapsed to one level (0.42, 0.50 and 0.55 V). The stage as built (PMOS at 0.13 um,
+NMOS at 0.2 um, 1.8) holds at 0.59 / 0.12 V, like the first cut (0.62 / 0.11 V). At the slow
+corners at 0.7 V both the first cut and this stage collapse (0.18-0.27 V on both nodes); the ring
+still locks there, because in the ring a stage is held against one input for only about a stage
+delay.
+
+### 13. The drawn core's wire
+The first drawing at the first cut's sizes put 31.6 fF of wire on each node, not the 5 fF
+estimate, and its extracted core ran 7.8% slower than the estimate (core bench, tt, 0.8 V bench
+rail: 1.356 against 1.470 GHz). The wire was 6.1 fF of Metal3 track, 14 fF of three bus lines a
+node crossing the whole bus, 7 fF of drain Metal1 beside the rail contacts and 5 fF for the tap
+buffer and reset. Fixes: two bus lines a node, each running only from its own side to its track
+(so every node has two bus heights of line, the same crossings and vias), a 5.1 um stage pitch,
+gate contacts beside the bus, and the bus order chosen for alike couplings. Result: 18.0 fF a
+node, spread 0.70% (capacitance report, sign-off of shard_core).
+
+The extracted core and the schematic without any wire run at the same frequency (lock bench, tt,
+code 16: 1.910 against 1.908 GHz), because the kit's pre-layout device model (pre_layout = 1, the
+schematic's) carries more overlap capacitance than the drawn devices (pre_layout = 0), about as
+much as the wire adds. The schematic carries no wire estimate since.
+
+### 14. Extracted fingers doubled every run's CPU
+Magic extracts each gate finger of a generator device as its own device: the core with ng = 2
+everywhere came out with about 280 MOS for the schematic's 140, and the core bench took 84 s at tt
+against 35 s for the schematic (removing every extracted capacitor saved only 4 s). Merging the
+fingers back in the netlist is no way out: the kit's model gives a 12% faster ring for one ng = 2
+device than for two ng = 1 devices with the same junctions and pre_layout = 0. Fix: the layout draws
+single fingers wherever the width allows (the two input inverters of a node share one drain
+stripe, the paper's drain sharing), and the schematic carries the drawn junction areas.
 
 ## Measurement (measure/)
 
@@ -146,40 +221,32 @@ own request, so it is not the ring's curve. The keeper ratio (1.5x, fixed by the
 and the rail (0.70-0.90 V) are the levers that would move the hold; neither is ours to change.
 The row stays in signoff/pending with its figure.
 
-### Frequency reach of 0.70-0.90 V (design review R13; the freq_trim row is issue 3's)
 
-f at codes 0 and 31 (lock bench, CI run): tt 0.952 / 2.110 GHz, ss_hot 0.738 / 1.678,
-ss_cold 0.536 / 1.594, ff_hot 1.500 / 2.687, ff_cold 1.260 / 2.662. The budget asks
-f(0) <= 1.90 and f(31) >= 2.10 GHz at every corner: both slow corners fall short at code 31
-(the transistor search ends at code 31 with 1.692 and 1.606 GHz), and typical has 5% of reach
-above 2 GHz. Analysis: near threshold the ring's frequency moves about 3.2% per 1% of VRING
-(typical, codes 16 to 31) and
-the slow corners sit 20-25% below typical at the same rail; reaching 2 GHz at ss_cold needs about
-0.97 V on the ring, beyond the DAC's range and beyond the regulator's headroom at VDD = 1.08 V. The
-first stage (L = 0.13 um) reached 1.81 GHz at ss_cold, 0.9 V on an ideal rail, and still fell
-short, at 9.5 deg rms of random phase. The review decides between out_of_reach and a coarse range
-step (design review R13); it would have to add reach at the slow corners, not only slow the ring
-down at the fast ones.
+The separation bench on the new stage (CI run): charlie 16.5 ps, hump 0 ps, the nadir and the
+curve's shape as before (doc/sep-curve.png).
 
-## CPU time (design review R12)
+### reach_high (f at code 31 at least 2.000 GHz at every corner): missed, three attempts
 
-Measured in the CI run (`signoff run signoff/shard.toml` on 8 cores, one ngspice thread a run,
-each run's time from its folder's first and last file):
+The trim range must bracket 2.000 GHz at every corner. The first cut measured f(ss_cold, 31) /
+f(ff_hot, 0) = 1.594 / 1.500 = 1.063 (lock bench, CI run of the first cut), with 2.000 GHz at
+typical at code 28: the ring had to become about 1.29 times faster at the same rail without
+widening its spread between corners.
 
-| run | time, one thread |
-|---|---|
-| lock (shard_top from power-up: 2 us, then 190 ns) | 205-268 s, 221 s at typical |
-| mc (from the operating point, 142 ns), 60 runs | 19-26 s each |
-| supply (two runs of 102 ns) | 71 s |
-| regloop | 48-54 s |
-| regstep | 104 s |
-| sep | 89 s |
-| trim (5-6 runs of 52 ns) | 60-82 s |
-| pytest (tests/) | 7 s |
+| attempt | what changed | f(ss_cold, 31), f(ff_hot, 0), ratio | other figures |
+|---|---|---|---|
+| 1 | stage PMOS at L = 0.13 um, NMOS at 0.18 um, input NMOS 5 um, tap buffer input 2 um / 2 um at L = 0.13 um, 3.5 fF estimated wire (ideal rail, schematic) | 2.000, 1.923, 1.040 | random phase 7.7 deg rms (tap buffer, note 10); sets of this size took 5.4-5.9 mW at 2 GHz once 22 fF of drawn wire was put in |
+| 2 | a search over 24 size sets with the drawn wire (22 fF a node) and the 5 mW budget at 2 GHz (ideal rail, schematic) | best 1.758, 1.713, 1.026 within 5 mW; 1.596, 1.513, 1.055 for the set handed to the layout (PMOS 0.135 um, NMOS 0.2 um, 4 um) | every set within 5 mW stayed 12-20% short |
+| 3 | the stage as built (PMOS 0.13 um, NMOS 0.2 um, input NMOS 4 um, PMOS/NMOS 1.8), 18 um pull-ups, tap buffer input at L = 0.2 um, drawn with 18 fF a node | 1.920, 1.914, 1.003 (lock bench, extracted core, CI run) | ss_hot 1.971 at code 31; 3.76 mW at the trimmed code; random phase 2.68 deg worst tap |
 
-The whole sign-off run: 771 s wall, 5769 s of CPU on 8 cores. The whole `.ci/run` on a clean
-clone with an empty HOME: 768 s wall on 8 cores (pytest 6.5 s, the sign-off run 759 s), against
-the 30-45 minutes CI aims at. More than half of a macro run's
-CPU is the trim DAC (158 rppd segments and 62 transmission gates are evaluated at every step,
-static as they are): on an earlier core the mc deck took 12 s with ideal stand-ins for the DAC
-and the regulator, 15 s with the real regulator alone and 35 s with both (one thread).
+Analysis. The ratio is set by the devices: both the PMOS length that gives the speed (note 9) and
+the regulator's static error, which grows with the load step between the codes (+2.7 mV at
+ff_hot, code 0 and -2.2 mV at ss_cold, code 31: VRING against vset in the lock runs), take it from
+1.045 on the ideal rail to 1.003 in the macro. A longer PMOS raises the ratio (0.14-0.16 um gave
+1.09-1.13 on the ideal rail) but cost 5-12% of speed, which wider stages did not buy back: above
+5.5 um a stage set started in wrong modes at some corners. Two OTA changes (a 50/2 mirror, a 4/2
+input pair) and a longer pass device (L = 0.2 um) moved the regulator's error by 1 mV at most (DC operating points with the ring's current as a sink). A faster ring at
+ratio 1.003 would push f(ff_hot, 0) over 2.000 GHz, so reach_low and reach_high cannot both be met
+with this ring on a 0.70-0.90 V rail. The row stays in signoff/pending with its best figure,
+1.920 GHz. reach_low holds (1.914 GHz at most). If the specification's owner judges the row out of
+reach, its out_of_reach entry is theirs to add.
+
