@@ -4,18 +4,19 @@
 # (spread 0.70 %), systematic phase 0.22-0.27 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
-set in_n   {4    0.2  2}
-set in_p   {7.2  0.13 2}
-set keep_n {6    0.2  2}
+# The input pair onto a node is one cell of two fingers, the ab and bb devices around one drain.
+set in_n   {8    0.2  2}
+set in_p   {14.4 0.13 2}
+set keep_n {6    0.2  1}
 set keep_p {10.8 0.13 2}
-set rst_n  {4    0.13 2 1}
-set rst_p  {18   0.13 4 1}
+set rst_n  {4    0.13 1 1}
+set rst_p  {18   0.13 2 1}
 set inv_n  {0.3  0.13 1}
 set inv_p  {0.45 0.13 1}
-set tap1_n {2    0.2  2}
-set tap1_p {2.2  0.13 2}
-set tap2_n {2.5  0.13 2}
-set tap2_p {3.75 0.13 2}
+set tap1_n {2    0.2  1}
+set tap1_p {2.2  0.13 1}
+set tap2_n {2.5  0.13 1}
+set tap2_p {3.75 0.13 1}
 
 # Two contacts on each source and drain unless said otherwise: the drain's Metal1 beside the
 # rail contacts is a large part of a node's wire. The reset devices only hold the ring under reset
@@ -181,6 +182,12 @@ proc gate {d side xg} {
     return $yg
 }
 
+# gate contact of finger j alone, at its own x
+proc finger_gate {d j side} {
+    set f [lindex [dict get $d fingers] $j]
+    return [gate [dict replace $d fingers [list $f]] $side $f]
+}
+
 # The fingers of an NMOS and the PMOS above or below it share their poly across the gap between
 # them, as in a standard cell; the strips run where both fingers overlap.
 proc shared_gates {a b} {
@@ -213,9 +220,9 @@ proc side_contact {d x y} {
 #           gate zone
 #           PMOS      tap2 tap1 inverter
 #                     VR rail A
-#   tier 1  PMOS      bb keeper ab
+#   tier 1  PMOS      input pair (bb, ab), keeper
 #           gate zone q strap (Metal3)
-#           NMOS      bb keeper ab
+#           NMOS      input pair (bb, ab), keeper
 #                     VSS rail 1
 #   node bus          each node's drain line runs through the bus, where it is the keeper gate
 #                     of the turned half; the input lines run from their own side to their track
@@ -239,12 +246,9 @@ set slot_kq [slot 4]
 set slot_ab [slot 5]
 set fill_slots [list [slot 0] [slot 3]]
 
-# tier 1 columns bb, keeper, ab at their gate lines' slots (1.67 um is the closest pitch of two
-# columns); ab's line jogs onto its column
-set gcol 1.67
+# tier 1 columns: the input pair at bb's slot, the keeper drain at its gate line's slot
 set xbb  $slot_bb
 set xkq  $slot_kq
-set xab  [expr {$xkq + $gcol}]
 
 # riser in the gap between bb's and the keeper's PMOS
 set xr [expr {($xbb + $xkq) / 2.0}]
@@ -257,10 +261,10 @@ set xgq [expr {$xr + 0.52}]
 set xi  [expr {$xgq + 0.255}]
 set xsp [expr {$xi + 0.195}]
 
-# tier R: pull-down drain and a pull-up drain under the riser
-set xrn $xr
+# tier R: the pull-down's and the pull-up's drains under the riser
+set xrn [expr {$xr - [pitch 0.13] / 2.0}]
 set xsn [expr {$xr - 0.5}]
-set xrp [expr {$xr - 0.51}]
+set xrp $xr
 
 # vertical plan
 set yv   [expr {$yb + 0.25}]
@@ -301,35 +305,64 @@ foreach x [list $slot_d $slot_bb $slot_kq $slot_ab] {
 }
 foreach x $fill_slots { vwire m1 $x $yb $yr1 }
 
-# tier 1: gate lines onto the contacts under the NMOS, drains onto strap 1
-foreach {x sn sp xs} [list $xbb $in_n $in_p $slot_bb $xkq $keep_n $keep_p $slot_kq $xab $in_n $in_p $slot_ab] {
-    set n [device sg13_lv_nmos $sn $x top $ynt1]
-    set p [device sg13_lv_pmos $sp $x bottom $ypb1]
-    node_vias $n
-    node_vias $p
-    nodes_to $n $yq1
-    nodes_to $p $yq1
-    rails_to $n $yr1
-    rails_to $p $yvra
-    via2 $x $yq1
-    shared_gates $n $p
-    set yg [gate $n bottom $x]
+# tier 1: drains onto strap 1, gate lines onto the contacts under the NMOS
+set n [device sg13_lv_nmos $in_n $xbb top $ynt1]
+set p [device sg13_lv_pmos $in_p $xbb bottom $ypb1]
+set nk [device sg13_lv_nmos $keep_n [expr {$xkq - [pitch 0.2] / 2.0}] top $ynt1 right]
+set pk [device sg13_lv_pmos $keep_p $xkq bottom $ypb1]
+foreach d [list $n $nk] { node_vias $d; nodes_to $d $yq1 }
+rails_to $nk $yr1
+
+# The input pair's source strips step outwards at the contacts, to clear the two gate
+# contacts under the fingers.
+foreach x [dict get $n rails] s {-0.2 0.15} {
+    set xo [expr {$x + $s}]
+    set ym [dict get $n mid]
+    hwire m1 $ym [expr {min($x, $xo) - 0.08}] [expr {max($x, $xo) + 0.08}] 0.16
+    vwire m1 $xo $ym $yr1 0.16
+}
+foreach d [list $p $pk] { node_vias $d; nodes_to $d $yq1; rails_to $d $yvra }
+via2 $xbb $yq1
+via2 $xkq $yq1
+shared_gates $n $p
+
+# input pair: bb on the left finger, ab on the right one
+set ygi1 [finger_gate $n 0 bottom]
+set ygi2 [finger_gate $n 1 bottom]
+lassign [dict get $n fingers] xgbb xgab
+foreach x [list $xgbb $xgab] yg [list $ygi1 $ygi2] {
     rect m1 [expr {$x - 0.15}] [expr {$yg - 0.16}] [expr {$x + 0.15}] [expr {$yg + 0.16}]
     via1 $x $yg
-    jog $yv $xs $x
-    vwire m2 $x $yv $yg
 }
+jog $yv $slot_bb $xgbb
+vwire m2 $xgbb $yv $ygi1
+# ab's line runs up its own slot and crosses the keeper's NMOS below its drain strip
+vwire m2 $slot_ab $yv $ygi2
+jog $ygi2 $slot_ab $xgab
 
-# drain line beside bb's column, strap 1 and the riser
+# keeper: the single NMOS finger runs up to the bar joining the PMOS fingers
+set ygk [gate $nk bottom $xkq]
+rect m1 [expr {$xkq - 0.15}] [expr {$ygk - 0.16}] [expr {$xkq + 0.15}] [expr {$ygk + 0.16}]
+via1 $xkq $ygk
+vwire m2 $xkq $yv $ygk
+set fk [lindex [dict get $nk fingers] 0]
+set ybar [expr {[dict get $pk lo] - 0.22}]
+rect poly [expr {$fk - 0.1}] [expr {$ybar - 0.15}] [expr {[lindex [dict get $pk fingers] end] + 0.065}] [expr {$ybar + 0.15}]
+rect poly [expr {$fk - 0.1}] [dict get $nk hi] [expr {$fk + 0.1}] $ybar
+
+# drain line beside the input pair, strap 1 and the riser
 vwire m2 $slot_d $yv $yq1
 via2 $slot_d $yq1
-hwire m3 $yq1 [expr {$slot_d - 0.145}] [expr {$xab + 0.145}]
+hwire m3 $yq1 [expr {$slot_d - 0.145}] [expr {$xkq + 0.145}]
 
 # tier T, PMOS next to VR rail A, NMOS next to VSS rail B
 set p2 [device sg13_lv_pmos $tap2_p $xt2 top $yptt]
 set n2 [device sg13_lv_nmos $tap2_n $xt2 bottom $ynbt]
-set p1 [device sg13_lv_pmos $tap1_p $xt1 top $yptt]
-set n1 [device sg13_lv_nmos $tap1_n $xt1 bottom $ynbt]
+# tap1's NMOS is longer, so it sits a little right to put its drain over the PMOS drain
+set p1 [device sg13_lv_pmos $tap1_p $xt1 top $yptt left]
+set n1 [device sg13_lv_nmos $tap1_n [expr {$xt1 + ([pitch 0.2] - [pitch 0.13]) / 2.0}] bottom $ynbt left]
+set xm1 [lindex [dict get $p1 nodes] 0]
+set xph [lindex [dict get $p2 nodes] 0]
 set pi [device sg13_lv_pmos $inv_p $xi top $yptt left]
 set ni [device sg13_lv_nmos $inv_n $xi bottom $ynbt left]
 foreach d [list $p2 $p1 $pi] { rails_to $d $yvra; node_vias $d }
@@ -343,13 +376,13 @@ side_contact $p1 $xr $yqt
 via1 $xr $yqt
 via2 $xr $yqt
 vwire m2 $xr [expr {$yqt - 0.36}] [expr {$yqt + 0.36}]
-vwire m2 $xt1 [dict get $p1 mid] [dict get $n1 mid]
+vwire m2 $xm1 [dict get $p1 mid] [dict get $n1 mid]
 side_contact $p2 $xgt2 $yqt
 via1 $xgt2 $yqt
-hwire m2 $yqt $xgt2 $xt1
+hwire m2 $yqt $xgt2 $xm1
 
 # tap2's drains and the PH line
-vwire m2 $xt2 [dict get $p2 mid] $ytop
+vwire m2 $xph [dict get $p2 mid] $ytop
 
 # inverter: gate from the select line gqb (sel_p), drains onto the pull-up's gate (gqbn)
 set ygi [expr {$yptt + 0.375}]
@@ -360,7 +393,7 @@ vwire m2 $xgq [dict get $pi mid] $ygpr
 
 # tier R: pull-down (gate from the select line gq, sel_n) and pull-up, their drains straight
 # onto the riser
-set nr [device sg13_lv_nmos $rst_n $xrn top $yntr]
+set nr [device sg13_lv_nmos $rst_n $xrn top $yntr right]
 set pr [device sg13_lv_pmos $rst_p $xrp bottom $ypbr]
 rails_to $nr $yrb
 rails_to $pr $yvrc
@@ -373,7 +406,6 @@ foreach d [list $nr $pr] {
     }
 }
 set yrp [dict get $pr mid]
-hwire m3 $yrp [expr {$xrp - 0.51 - 0.145}] [expr {$xr + 0.145}]
 vwire m3 $xr [expr {$yq1 - 0.1}] [expr {$yrp + 0.1}]
 gate $nr top $xsn
 rect m1 [expr {$xsn - 0.15}] [expr {$ygnr - 0.16}] [expr {$xsn + 0.15}] [expr {$ygnr + 0.16}]
@@ -513,7 +545,7 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 for {set i 0} {$i < 5} {incr i} {
     foreach side {1 -1} ph [list [expr {2 * $i}] [expr {(2 * $i + 5) % 10}]] {
-        lassign [at $i $side $xt2 [expr {$ytop - 0.15}]] xa ya
+        lassign [at $i $side $xph [expr {$ytop - 0.15}]] xa ya
         pin ph$ph m2 [expr {$xa - 0.1}] [expr {$ya - 0.15}] [expr {$xa + 0.1}] [expr {$ya + 0.15}]
     }
 }
