@@ -1,7 +1,7 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
-# signoff run signoff/shard_core.toml -j 2: 33.25 x 67.19 um, 17.98 fF of wire a ring node
-# (spread 0.70 %), systematic phase 0.22-0.27 deg over the corners
+# signoff run signoff/shard_core.toml -j 3: 33.25 x 96.04 um, 18.66 fF of wire a ring node
+# (spread 0.96 %), systematic phase 0.23-0.39 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
 # The input pair onto a node is one cell of two fingers, the ab and bb devices around one drain.
@@ -122,7 +122,7 @@ proc mos {type size} {
 }
 
 # Place a device with its diffusion's top ("top") or bottom ("bottom") edge at y and its middle
-# at x. The node is the middle diffusion (and every other one with four fingers); with one finger
+# at x. The node is the middle diffusion (every other one with more fingers); with one finger
 # it is the right one ("right") or the left. Returns a dict: node and rail x lists, finger x list,
 # the diffusion's bottom, top and centre, and the finger length.
 proc device {type size x edge y {side right}} {
