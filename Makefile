@@ -62,14 +62,16 @@ plots:
 	signoff sim signoff/shard.toml sep --corner tt
 	$(PYTHON) scripts/plot_sep.py
 
-# one-off, outside CI: the DAC, regulator, core and macro benches at the crossings of the ranges
+# one-off, outside CI: the DAC, regulator, core and macro benches at the crossings of the ranges;
+# the regulator and the macro at the end of the trim range that binds there (slow: code 31, fast: code 0)
 CROSSINGS = ss_cold_1v32 ff_hot_1v08 ff_hot_slowrc ss_cold_fastrc
 crossings: layout
 	mkdir -p build/crossings
 	for c in $(CROSSINGS); do \
+	  case $$c in ss*) code=31 ;; *) code=0 ;; esac; \
 	  signoff sim benches/crossings/shard.toml dac --corner $$c --out build/crossings/dac_$$c > build/crossings/dac_$$c.log 2>&1; \
-	  signoff sim benches/crossings/shard.toml regloop --corner $$c --out build/crossings/regloop_$$c > build/crossings/regloop_$$c.log 2>&1; \
-	  signoff sim benches/crossings/shard.toml lock --corner $$c --out build/crossings/lock_$$c > build/crossings/lock_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard.toml regloop --corner $$c --at code=$$code --out build/crossings/regloop_$$c > build/crossings/regloop_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard.toml lock --corner $$c --at code=$$code --out build/crossings/lock_$$c > build/crossings/lock_$$c.log 2>&1; \
 	  signoff sim benches/crossings/shard_core.toml core --corner $$c --out build/crossings/core_$$c > build/crossings/core_$$c.log 2>&1; \
 	done
 	grep -h "^row" build/crossings/*.log

@@ -2,8 +2,8 @@ SHARD design review
 ===================
 
 The findings of the design reviews and the test or run in this project that covers each fix. R1
-to R13 were found on the plan before any circuit existed, S1 on the plan's trim rules, and F1 to F7
-on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
+to R13 were found on the architecture before any circuit existed, S1 on the trim rules, and F1 to
+F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
 ``.ci/run`` makes it; figures are from the extracted core unless marked schematic.
 
 .. list-table::
@@ -96,7 +96,7 @@ on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/
      - f at codes 0 and 31 printed at every corner; the ring made faster (see F1).
      - Rows reach_low and reach_high (see F1).
    * - S1
-     - The plan gave no REFCLK frequency, count window, target or settling wait, and its model
+     - The trim rules gave no REFCLK frequency, count window, target or settling wait, and the model
        settled at once, so logic counting before the rail settles would pass its own bench.
      - major
      - doc/trim.md fixes REFCLK 50.000 MHz +-100 ppm, a 64-cycle window, a target of 1280, a
@@ -113,11 +113,11 @@ on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/
      - Project rows reach_low (met, 1.914 GHz worst) and reach_high (missed, pending with three
        attempts in doc/design-notes.md), CI run.
    * - F2
-     - Project files named issues and the plan, which point nowhere in a clone.
+     - Project files named outside documents and work items, which point nowhere in a clone.
      - minor
      - Pending reasons say what is missing; the measurement's definitions are written in
        measure/ring.py.
-     - A text search of the project for issue numbers and the plan's file names finds none.
+     - A text search of the project for work-item numbers and outside file names finds none.
    * - F3
      - The review table was not where the specification asks and had no severity.
      - minor
@@ -149,5 +149,5 @@ on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/
      - Scripts are Python where the customer prefers Tcl.
      - minor
      - New scripts are Tcl (layout, capacitance report, CPU sum); the measurement's port is
-       planned with the trim part.
+       to come with the trim part.
      - Not built yet for the measurement and the trim search.

@@ -66,139 +66,78 @@ XRb6 rb5 rb6 vss rppd w=1u l=158.95u b=0
 XRb7 rb6 vss vss rppd w=1u l=158.95u b=0
 
 * tree level 1 (c0)
-* Minimum length. The PMOS carries the 0.7-0.9 V signal, and the NMOS is kept so the gate
-* conducts at any code and VDD.
-XMn1_0 t0 c0n m1_0 vss sg13_lv_nmos w=0.5u l=0.13u
+* PMOS switches alone, at minimum length: with the gate at VSS every tap (0.70-0.90 V) sees V_SG of
+* 0.70 V or more, and the tree carries no DC current into the OTA's gate. An NMOS half, as in a
+* transmission gate, would only double the devices of the tree.
 XMp1_0 t0 c0  m1_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_1 t1 c0  m1_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_1 t1 c0n m1_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_2 t2 c0n m1_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_2 t2 c0  m1_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_3 t3 c0  m1_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_3 t3 c0n m1_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_4 t4 c0n m1_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_4 t4 c0  m1_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_5 t5 c0  m1_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_5 t5 c0n m1_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_6 t6 c0n m1_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_6 t6 c0  m1_3 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_7 t7 c0  m1_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_7 t7 c0n m1_3 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_8 t8 c0n m1_4 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_8 t8 c0  m1_4 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_9 t9 c0  m1_4 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_9 t9 c0n m1_4 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_10 t10 c0n m1_5 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_10 t10 c0  m1_5 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_11 t11 c0  m1_5 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_11 t11 c0n m1_5 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_12 t12 c0n m1_6 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_12 t12 c0  m1_6 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_13 t13 c0  m1_6 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_13 t13 c0n m1_6 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_14 t14 c0n m1_7 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_14 t14 c0  m1_7 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_15 t15 c0  m1_7 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_15 t15 c0n m1_7 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_16 t16 c0n m1_8 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_16 t16 c0  m1_8 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_17 t17 c0  m1_8 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_17 t17 c0n m1_8 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_18 t18 c0n m1_9 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_18 t18 c0  m1_9 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_19 t19 c0  m1_9 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_19 t19 c0n m1_9 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_20 t20 c0n m1_10 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_20 t20 c0  m1_10 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_21 t21 c0  m1_10 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_21 t21 c0n m1_10 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_22 t22 c0n m1_11 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_22 t22 c0  m1_11 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_23 t23 c0  m1_11 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_23 t23 c0n m1_11 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_24 t24 c0n m1_12 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_24 t24 c0  m1_12 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_25 t25 c0  m1_12 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_25 t25 c0n m1_12 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_26 t26 c0n m1_13 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_26 t26 c0  m1_13 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_27 t27 c0  m1_13 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_27 t27 c0n m1_13 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_28 t28 c0n m1_14 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_28 t28 c0  m1_14 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_29 t29 c0  m1_14 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_29 t29 c0n m1_14 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_30 t30 c0n m1_15 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_30 t30 c0  m1_15 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1_31 t31 c0  m1_15 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1_31 t31 c0n m1_15 vdd sg13_lv_pmos w=1u   l=0.13u
 
 * tree level 2 (c1)
-XMn2_0 m1_0 c1n m2_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_0 m1_0 c1  m2_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_1 m1_1 c1  m2_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_1 m1_1 c1n m2_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_2 m1_2 c1n m2_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_2 m1_2 c1  m2_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_3 m1_3 c1  m2_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_3 m1_3 c1n m2_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_4 m1_4 c1n m2_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_4 m1_4 c1  m2_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_5 m1_5 c1  m2_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_5 m1_5 c1n m2_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_6 m1_6 c1n m2_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_6 m1_6 c1  m2_3 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_7 m1_7 c1  m2_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_7 m1_7 c1n m2_3 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_8 m1_8 c1n m2_4 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_8 m1_8 c1  m2_4 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_9 m1_9 c1  m2_4 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_9 m1_9 c1n m2_4 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_10 m1_10 c1n m2_5 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_10 m1_10 c1  m2_5 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_11 m1_11 c1  m2_5 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_11 m1_11 c1n m2_5 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_12 m1_12 c1n m2_6 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_12 m1_12 c1  m2_6 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_13 m1_13 c1  m2_6 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_13 m1_13 c1n m2_6 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_14 m1_14 c1n m2_7 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_14 m1_14 c1  m2_7 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn2_15 m1_15 c1  m2_7 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2_15 m1_15 c1n m2_7 vdd sg13_lv_pmos w=1u   l=0.13u
 
 * tree level 3 (c2)
-XMn3_0 m2_0 c2n m3_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_0 m2_0 c2  m3_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_1 m2_1 c2  m3_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_1 m2_1 c2n m3_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_2 m2_2 c2n m3_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_2 m2_2 c2  m3_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_3 m2_3 c2  m3_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_3 m2_3 c2n m3_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_4 m2_4 c2n m3_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_4 m2_4 c2  m3_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_5 m2_5 c2  m3_2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_5 m2_5 c2n m3_2 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_6 m2_6 c2n m3_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_6 m2_6 c2  m3_3 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn3_7 m2_7 c2  m3_3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3_7 m2_7 c2n m3_3 vdd sg13_lv_pmos w=1u   l=0.13u
 
 * tree level 4 (c3)
-XMn4_0 m3_0 c3n m4_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp4_0 m3_0 c3  m4_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn4_1 m3_1 c3  m4_0 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp4_1 m3_1 c3n m4_0 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn4_2 m3_2 c3n m4_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp4_2 m3_2 c3  m4_1 vdd sg13_lv_pmos w=1u   l=0.13u
-XMn4_3 m3_3 c3  m4_1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMp4_3 m3_3 c3n m4_1 vdd sg13_lv_pmos w=1u   l=0.13u
 
 * tree level 5 (c4), output vset
-XMn5_0 m4_0 c4n vset vss sg13_lv_nmos w=0.5u l=0.13u
 XMp5_0 m4_0 c4  vset vdd sg13_lv_pmos w=1u   l=0.13u
-XMn5_1 m4_1 c4  vset vss sg13_lv_nmos w=0.5u l=0.13u
 XMp5_1 m4_1 c4n vset vdd sg13_lv_pmos w=1u   l=0.13u
 
 .ends shard_dac

@@ -139,12 +139,35 @@ much as the wire adds. The schematic carries no wire estimate since.
 
 ### 14. Extracted fingers doubled every run's CPU
 Magic extracts each gate finger of a generator device as its own device: the core with ng = 2
-everywhere came out with about 280 MOS for the schematic's 140, and the core bench took 84 s at tt
+everywhere came out with 280 MOS for the schematic's 140, and the core bench took 73-84 s at tt
 against 35 s for the schematic (removing every extracted capacitor saved only 4 s). Merging the
 fingers back in the netlist is no way out: the kit's model gives a 12% faster ring for one ng = 2
-device than for two ng = 1 devices with the same junctions and pre_layout = 0. Fix: the layout draws
-single fingers wherever the width allows (the two input inverters of a node share one drain
-stripe, the paper's drain sharing), and the schematic carries the drawn junction areas.
+device than for two ng = 1 devices with the same junctions and pre_layout = 0. Fix: every device
+of 10 um or less is one finger, the keeper and reset PMOS two; the two input devices of a kind onto
+a node share one drain stripe (S - g - D - g - S, the paper's drain sharing), and the schematic
+gives those eight devices a stage the drawn junctions (ad, as, pd, ps, all four, because the model
+recomputes ad and as unless both are set). The extracted core has 160 MOS and the core bench takes
+45 s at tt (`signoff sim signoff/shard_core.toml core --corner tt`, wall time on an otherwise busy
+machine). The node wire rose to 18.66 fF (spread 0.96%), mostly from the longer riser through the
+taller tiers, and the core grew from 33.25 x 67.19 to 33.25 x 96.04 um. The ring came out 1.5%
+faster (lock bench, tt, code 16: 1.939 against 1.910 GHz).
+
+## Layout (layout/shard_core.tcl)
+
+1. Magic exits 0 after an error in a script, so a broken script left an old or no GDS behind
+   without a failing status. Fix: the script's last line prints the cell's size and the make
+   target checks for that line and for the GDS.
+2. The generator cells take their names from Magic's random numbers, so every run wrote a GDS with
+   other cell names. Fix: `random seed 1` before the first device.
+3. The substrate and well contacts of a rail reached the cell's ends, where the next half's
+   contact array came closer than the contact spacing. Fix: the contacts stop 0.1 um short of each
+   end.
+4. In the shared-drain input pair the two gate contacts sit under the fingers, 0.06 um from the
+   straight source strips (Metal1 spacing, M1.b). Fix: the strips step outward at the source
+   contacts, 0.2 um on the left and 0.15 um on the right, where a larger step came too close to
+   the keeper NMOS's source contacts.
+5. The four nodes of the end stages (n0, n4, n5, n9) carry about 0.16 fF more than the other six,
+   which sets the spread at 0.96% of the 1% allowed. Its cause has not been looked into yet.
 
 ## Measurement (measure/)
 
@@ -197,6 +220,51 @@ stripe, the paper's drain sharing), and the schematic carries the drawn junction
 8. regloop: a count-based window of ring cycles overran the run at ss hot, code 0 (the ring slows
    as the rail recovers after release). Fix: the average runs from the first to the last rising
    crossing of PH0 after 40 ns, a whole number of cycles; tstop 100 ns.
+9. regloop: once the window was shortened to 20 cycles and 2 spare at the slowest ring (74 ns in
+   place of 100 ns), the copy's operating point at ss cold, code 0 failed every homotopy again
+   (singular matrix in the DAC string) for a sink of 0.7476 mA, where 0.7449 mA had converged.
+   Fix: `.option rshunt=1e12` (1 TOhm from every node to ground); both sinks converge to the same
+   point and no figure moves.
+10. The DAC's string of 158 segments (2 um steps, and the top and bottom built of the same steps)
+   was more than half of every macro run's devices. Fix: 39 segments: 31 steps of 10 um, a top
+   segment of 158.95 um (15.5 steps, one pair of heads for 15.5, matched at typical) and a bottom of
+   seven such segments. The heads are 2.7% of a 10 um step (12% of a 2 um one), and the kit gives
+   them no process corner and -950 ppm/K against 170 ppm/K for the body, so the long end segments
+   move the ratio by at most 0.6 mV over the corners (2.9 mV with 2 um steps). The dac bench keeps
+   INL at 0.62 mV at worst and every step at 6.43 mV or more (CI run).
+
+## Corner crossings
+
+The locked corners pair slow transistors with the low supply and fast ones with the high supply,
+and the passives always with the transistors. Each block's shortest bench was run once, outside
+CI, at the four crossings the specification's ranges also allow (benches/crossings/corners.toml):
+slow cold at 1.32 V (ss_cold_1v32), fast hot at 1.08 V (ff_hot_1v08), and the passives against the
+transistors at the supply end that binds, fast hot with slow resistors and capacitors at 1.32 V
+(ff_hot_slowrc) and slow cold with fast ones at 1.08 V (ss_cold_fastrc). The regulator and the
+macro ran at the end of the trim range that binds there (slow: code 31, fast: code 0). Command:
+`make crossings`, which runs `signoff sim benches/crossings/shard.toml BENCH --corner C --at code=N`
+(and the core bench through benches/crossings/shard_core.toml) on the extracted core of
+layout/shard_core.tcl as drawn with single fingers. Every row holds there except reach_high,
+which is pending at the locked corners as well.
+
+| block | bench | crossing | figures | result |
+|---|---|---|---|---|
+| shard_dac | dac | ss_cold_1v32 | INL 0.13 mV, smallest step 6.45 mV, string 2.24 uA | met |
+| shard_dac | dac | ff_hot_1v08 | INL 0.17 mV, smallest step 6.46 mV, string 2.69 uA | met |
+| shard_dac | dac | ff_hot_slowrc | INL 0.50 mV, smallest step 6.43 mV, string 2.20 uA | met |
+| shard_dac | dac | ss_cold_fastrc | INL 0.61 mV, smallest step 6.47 mV, string 2.73 uA | met |
+| shard_reg | regloop, code 31 | ss_cold_1v32 | margin 84.6 deg (84.9 at reset current), crossing 9.1 MHz, loop gain 53.6 dB | met |
+| shard_reg | regloop, code 0 | ff_hot_1v08 | margin 84.1 deg (84.4), 7.7 MHz, 52.4 dB | met |
+| shard_reg | regloop, code 0 | ff_hot_slowrc | margin 84.2 deg (84.5), 7.2 MHz, 55.5 dB | met |
+| shard_reg | regloop, code 31 | ss_cold_fastrc | margin 85.1 deg (85.6), 9.1 MHz, 41.0 dB (the headroom case) | met |
+| shard_core | core | ss_cold_1v32 | core_phase_sys 0.385 deg | met |
+| shard_core | core | ff_hot_1v08 | core_phase_sys 0.239 deg | met |
+| shard_core | core | ff_hot_slowrc | core_phase_sys 0.244 deg | met |
+| shard_core | core | ss_cold_fastrc | core_phase_sys 0.381 deg | met |
+| shard_top | lock, code 31 | ss_cold_1v32 | lock 1.27 ns, 1.963 GHz, VRING 0.8991 V, phase_sys 0.32 deg, reset hold 8.7% | met; reach_high missed |
+| shard_top | lock, code 0 | ff_hot_1v08 | lock 1.27 ns, 1.935 GHz, VRING 0.7026 V, phase_sys 0.26 deg, reset hold 7.6% | met |
+| shard_top | lock, code 0 | ff_hot_slowrc | lock 1.30 ns, 1.939 GHz, VRING 0.7032 V, phase_sys 0.27 deg, reset hold 7.4% | met |
+| shard_top | lock, code 31 | ss_cold_fastrc | lock 1.24 ns, 1.954 GHz, VRING 0.8978 V, phase_sys 0.31 deg, reset hold 9.3% | met; reach_high missed |
 
 ## Limits still missed: attempts
 
