@@ -1,7 +1,7 @@
 # shard_core layout from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shard_core.tcl
-# signoff run signoff/shard_core.toml -j 3: 33.25 x 96.04 um, 18.66 fF of wire a ring node
-# (spread 0.96 %), systematic phase 0.23-0.39 deg over the corners
+# signoff run signoff/shard_core.toml -j 2: 33.25 x 98.04 um, 18.75 fF of wire a ring node
+# (spread 0.96 %), systematic phase 0.24-0.39 deg over the corners
 
 # device sizes as in spice/: total width, length (um), fingers, contacts on each source and drain
 # The input pair onto a node is one cell of two fingers, the ab and bb devices around one drain.
@@ -10,7 +10,7 @@ set in_p   {14.4 0.13 2}
 set keep_n {6    0.2  1}
 set keep_p {10.8 0.13 2}
 set rst_n  {4    0.13 1 1}
-set rst_p  {18   0.13 2 1}
+set rst_p  {20   0.13 2 1}
 set inv_n  {0.3  0.13 1}
 set inv_p  {0.45 0.13 1}
 set tap1_n {2    0.2  1}

@@ -7,10 +7,11 @@ XMnq  q  gq  vss vss sg13_lv_nmos w=4u  l=0.13u ng=1
 XMnqb qb gqb vss vss sg13_lv_nmos w=4u  l=0.13u ng=1
 
 * pull-ups
-* Stage 3's high node fights one input NMOS with its own PMOS and keeper, and the 18 um pull-up is
-* what holds it within 10% of the rail; it is the largest fixed load on a node.
-XMpq  q  gqbn vr vr  sg13_lv_pmos w=18u l=0.13u ng=2
-XMpqb qb gqn  vr vr  sg13_lv_pmos w=18u l=0.13u ng=2
+* Stage 3's high node fights one input NMOS with its own PMOS and keeper, and the 20 um pull-up
+* (two fingers of 10 um, the widest that models right) is what holds it within 10% of the rail.
+* It is the largest fixed load on a node.
+XMpq  q  gqbn vr vr  sg13_lv_pmos w=20u l=0.13u ng=2
+XMpqb qb gqn  vr vr  sg13_lv_pmos w=20u l=0.13u ng=2
 
 * pull-up gate inverters on the ring rail
 XMign gqn  gq  vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
