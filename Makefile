@@ -1,7 +1,7 @@
 # SHARD: ten phases of a 2.000 GHz clock from an analog micropipeline ring (IHP SG13G2).
 #
-#   make demo   the main job: the macro from power-up and reset at typical, trim code 16
-#               (transistors, schematic); prints lock time, frequency and the ten phase errors
+#   make demo   the main job: the macro from power-up and reset at typical, trim code 16, on the
+#               extracted core; prints lock time, frequency and the ten phase errors
 #   make test   the tests: pytest on the measurement code, then the whole sign-off run
 #   make sim BENCH=lock CORNER=tt [AT=code=0]   one bench at one corner while designing
 #   make layout     the core's GDS (build/layout/shard_core.gds) from layout/shard_core.tcl
@@ -23,7 +23,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: demo test pytest signoff sim layout layout-png plots crossings clean
 
-demo:
+demo: layout
 	@mkdir -p build
 	signoff sim signoff/shard.toml lock --corner tt --at code=16 > build/demo.log
 	@tr ',' '\n' < build/demo.log | grep -E "lock_ns|locked|freq_ghz|vring_v|phase_err_t[0-9]_deg|phase_err_max_deg" \
@@ -41,7 +41,7 @@ signoff: layout
 	signoff run signoff/shard_core.toml || status=1; \
 	exit $$status
 
-sim:
+sim: layout
 	signoff sim signoff/shard.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # Magic exits 0 after a script error, so the target checks for the GDS and the script's last line.
@@ -63,7 +63,8 @@ plots:
 	$(PYTHON) scripts/plot_sep.py
 
 # one-off, outside CI: the DAC, regulator, core and macro benches at the crossings of the ranges;
-# the regulator and the macro at the end of the trim range that binds there (slow: code 31, fast: code 0)
+# the regulator at the end of the trim range that binds there (slow: code 31, fast: code 0), the
+# macro at both ends
 CROSSINGS = ss_cold_1v32 ff_hot_1v08 ff_hot_slowrc ss_cold_fastrc
 crossings: layout
 	mkdir -p build/crossings
@@ -71,7 +72,7 @@ crossings: layout
 	  case $$c in ss*) code=31 ;; *) code=0 ;; esac; \
 	  signoff sim benches/crossings/shard.toml dac --corner $$c --out build/crossings/dac_$$c > build/crossings/dac_$$c.log 2>&1; \
 	  signoff sim benches/crossings/shard.toml regloop --corner $$c --at code=$$code --out build/crossings/regloop_$$c > build/crossings/regloop_$$c.log 2>&1; \
-	  signoff sim benches/crossings/shard.toml lock --corner $$c --at code=$$code --out build/crossings/lock_$$c > build/crossings/lock_$$c.log 2>&1; \
+	  signoff sim benches/crossings/shard.toml lock --corner $$c --at code=0,31 --out build/crossings/lock_$$c > build/crossings/lock_$$c.log 2>&1; \
 	  signoff sim benches/crossings/shard_core.toml core --corner $$c --out build/crossings/core_$$c > build/crossings/core_$$c.log 2>&1; \
 	done
 	grep -h "^row" build/crossings/*.log

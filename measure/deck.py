@@ -130,14 +130,19 @@ def _value(token: str, params: dict) -> float:
         raise DeckError(f"tstop {token!r}: {err} (give --tstop)") from None
 
 
-def deck_tstop(path) -> float:
-    """The stop time in seconds of the transient(s) the deck runs."""
+def _deck_lines(path) -> list:
+    """The deck's logical lines (continuations joined, comments dropped)."""
     try:
         with open(path, encoding="utf-8", errors="replace") as fh:
             text = fh.read()
     except OSError as err:
         raise DeckError(f"cannot read deck {path}: {err}") from None
-    lines = _logical_lines(text)
+    return _logical_lines(text)
+
+
+def deck_tstop(path) -> float:
+    """The stop time in seconds of the transient(s) the deck runs."""
+    lines = _deck_lines(path)
     params = _params(lines)
     cards, commands, has_control, has_run = [], [], False, False
     in_control = False
@@ -178,12 +183,7 @@ def deck_tstop(path) -> float:
 
 def write_tstops(path) -> dict:
     """{raw file name: tstop in s} of every `write` in the deck's .control block."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as err:
-        raise DeckError(f"cannot read deck {path}: {err}") from None
-    lines = _logical_lines(text)
+    lines = _deck_lines(path)
     params = _params(lines)
     cards = []
     for line in lines:

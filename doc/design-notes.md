@@ -152,6 +152,18 @@ machine). The node wire rose to 18.66 fF (spread 0.96%), mostly from the longer 
 taller tiers, and the core grew from 33.25 x 67.19 to 33.25 x 96.04 um. The ring came out 1.5%
 faster (lock bench, tt, code 16: 1.939 against 1.910 GHz).
 
+### 15. Single fingers cost matching and reset hold
+The sign-off run of the single-finger core (commit 2d5ec30) kept every row, but two moved towards
+their limits. The worst tap's random phase rose from 2.68 to 3.46 deg (PH5, tt; limit 4 deg), so
+the 3 deg aim is now missed on three taps. Cause: the kit's mismatch model draws each instance's
+length with the same sigma whatever its width (note 9), and one finger is one draw where two
+fingers were two. The reset hold's worst node (qb3, ss_cold, code 0) went from 8.45% to 9.78%
+of its 10%, because the 18 um pull-up in two 9 um fingers holds less against the input NMOS in
+one 4 um finger than four 4.5 um fingers did against two 2 um ones. Fix for the hold: 20 um
+pull-ups in two 10 um fingers (the widest finger that models right): 8.98% at ss_cold, code 0
+(`signoff sim signoff/shard.toml lock --corner ss_cold --at code=0`) and at the ss_cold_fastrc
+crossing, for 0.7% of frequency there (0.677 against 0.682 GHz). The matching stays as it is.
+
 ## Layout (layout/shard_core.tcl)
 
 1. Magic exits 0 after an error in a script, so a broken script left an old or no GDS behind
@@ -232,6 +244,16 @@ faster (lock bench, tt, code 16: 1.939 against 1.910 GHz).
    them no process corner and -950 ppm/K against 170 ppm/K for the body, so the long end segments
    move the ratio by at most 0.6 mV over the corners (2.9 mV with 2 um steps). The dac bench keeps
    INL at 0.62 mV at worst and every step at 6.43 mV or more (CI run).
+
+11. The DAC's tree was 62 transmission gates, and a macro run with an ideal source in place of
+   the DAC took half the time (CPU of `signoff sim signoff/shard.toml supply --corner tt --at
+   code=31`: 87 against 168 s), all of it in device
+   evaluation (the same 16,300 time points; matrix load 47 against 82 s). Fix: PMOS switches alone.
+   With the gate at VSS every tap of 0.70-0.90 V sees V_SG of 0.70 V or more, and the tree carries
+   no DC current into the OTA's gate, so the NMOS half added nothing. The same run took 146 s. The
+   dac rows are unchanged at every corner (INL 0.62 mV at worst, every step 6.43 mV or more, string
+   2.73 uA at most), and the code steps settle a little faster without the NMOS capacitance
+   (ss_cold: 95.4 and 87.0 ns against 96.6 and 91.6 ns, regstep bench).
 
 ## Corner crossings
 
