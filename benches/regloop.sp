@@ -73,10 +73,6 @@ Vinj inj 0 dc 0 ac 1
 * the window's start as a node the control section can read
 Vtstart ntstart 0 {tstart}
 
-* 1 TOhm from every node to ground. Without it the copy's operating point at ss_cold, code 0
-* failed every homotopy (singular matrix in the DAC string) with a sink of 0.7476 mA and converged
-* with 0.7449 mA; with it both converge to the same point.
-.option rshunt=1e12
 
 .save v(vring) v(ph0) v(xdut.vset) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(fb2) v(vset2)
 + v(ntstart)

@@ -4,7 +4,9 @@ SHARD design review
 The findings of the design reviews and the test or run in this project that covers each fix. R1
 to R13 were found on the architecture before any circuit existed, S1 on the trim rules, and F1 to
 F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
-``.ci/run`` makes it; figures are from the extracted core unless marked schematic.
+``.ci/run`` makes it. Figures are from the sign-off run of commit 0513020 (2026-12-22), with the
+regulator's loop from ``signoff sim signoff/shard.toml regloop`` at every corner on the deck as
+committed, and from the extracted core unless marked schematic.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
        every node.
      - major
      - Only the unfought stages 1, 3 and 4 must hold; stages 0 and 2 may sit anywhere.
-     - Project row reset_hold at every corner, codes 0 and 31 (8.5% worst, CI run).
+     - Project row reset_hold at every corner, codes 0 and 31 (8.98% worst, ss_cold, code 0).
    * - R4
      - The largest signed, mean-removed error is never negative, so one tap at -2.0 deg and nine
        at +0.22 deg read 0.22.
@@ -48,8 +50,9 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
      - critical
      - shard_core is a listed cell with its layout; stage, reset and tap buffer are no longer
        listed; the decks include shard_top only.
-     - CI run: the cells.spice of every lock, mc and trim run holds "shard_core, extracted by
-       Magic"; signoff/shard_core.toml signs off DRC, LVS and its rows.
+     - The cells.spice of every lock, mc and trim run holds "shard_core, extracted by Magic"
+       (11, 60 and 5 run folders of the sign-off run, each searched);
+       signoff/shard_core.toml signs off DRC, LVS and its rows.
    * - R6
      - A truncated raw file gave a passing lock time.
      - critical
@@ -67,7 +70,7 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
      - major
      - The final value is VRING's mean over the last 100 ns of the power-up with RST held; regloop
        also runs at the reset-state current.
-     - Rows startup (131 ns worst) and reg_pm_reset (82.3 deg worst), CI run.
+     - Rows startup (118 ns worst) and reg_pm_reset (82.3 deg worst).
    * - R9
      - The trim counter's first flip-flop cannot toggle at the frequencies the search visits.
      - major
@@ -77,14 +80,14 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
      - With a pure current-sink load the regulator had 25-40 deg of phase margin.
      - critical
      - A Miller cap_cmim from the pass gate to VRING sets the crossing.
-     - Rows reg_pm (81.1 deg worst) and reg_pm_reset, every corner, codes 0 and 31, CI run.
+     - Rows reg_pm (81.2 deg worst) and reg_pm_reset, every corner, codes 0 and 31.
    * - R11
      - A 1.5 deg ring and 1.0 deg tap buffer split of the random phase cannot be bought within
        5 mW.
      - major
      - Budget ring 2.8, tap buffer 1.5, rss 3.2 deg; the 2 deg stretch is expected unmet.
-     - Rows phase_rand_t0..t9 (2.68 deg worst tap, CI run); the stretch rows are printed, missed
-       on 7 of 10 taps.
+     - Rows phase_rand_t0..t9 (3.32 deg worst tap; the 3 deg aim missed on three taps); the
+       stretch rows are printed, missed on all ten taps.
    * - R12
      - The CI budget did not follow from measured runs.
      - major
@@ -108,10 +111,11 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
        ss_cold never reached it (1.678 and 1.594 GHz at code 31).
      - critical
      - Stage NMOS at L = 0.2 um and PMOS at 0.13 um, tap buffer input NMOS at 0.2 um, a drawn core
-       with 18 fF a node; 2.000 GHz at typical now at code 17. Still short at ss_cold (1.920 GHz)
-       after three recorded attempts; a faster ring at this spread would lose reach_low.
-     - Project rows reach_low (met, 1.914 GHz worst) and reach_high (missed, pending with three
-       attempts in doc/design-notes.md), CI run.
+       with single-finger devices, 18.75 fF a node; 2.000 GHz at typical now at code 17. Still short
+       at ss_cold (1.939 GHz) after three recorded attempts; a faster ring at this spread would
+       lose reach_low.
+     - Project rows reach_low (met, 1.923 GHz worst) and reach_high (missed, pending with three
+       attempts in doc/design-notes.md).
    * - F2
      - Project files named outside documents and work items, which point nowhere in a clone.
      - minor
@@ -144,7 +148,7 @@ F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signo
        code moves with the redesign.
      - major
      - Code 16 stays while it is at or below the trimmed code of tt and ss_hot.
-     - Trim bench, CI run: trimmed codes tt 17, ss_hot 31, so code 16 is the harder case.
+     - Trim bench: trimmed codes tt 17, ss_hot 31, so code 16 is the harder case.
    * - F7
      - Scripts are Python where the customer prefers Tcl.
      - minor

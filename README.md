@@ -27,7 +27,77 @@ Still to come: the real-number model, the trim logic with its flow, the divide-b
 shifter of the trim counter, the Tcl tester procedure and the datasheet. Each is a row of
 `signoff/pending`.
 
-RESULTS
+## Results
+
+Figures of the sign-off run of commit 0513020 on 2026-12-22 (`signoff run signoff/shard.toml` and
+`signoff run signoff/shard_core.toml`), except the regulator's two margins, which come from
+`signoff sim signoff/shard.toml regloop --corner C --at code=0,31` at all five corners on the deck
+as committed (the sign-off run had one of its ten regloop runs stop at its first step; design
+notes, regulator item 12). "Extracted core" means the ring and tap buffers are Magic's extraction of
+layout/shard_core.tcl, with the DAC and the regulator as schematic; "schematic" means nothing in
+the run is extracted. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold, each at its locked supply
+and temperature; figures are the worst over the corners and codes the row names.
+
+| row | limit | figure (where) | netlist | status |
+|---|---|---|---|---|
+| function_tt: ten ordered phases locked after reset, tt, code 16 | at most 100 ns | 1.33 ns | extracted core | met |
+| lock, codes 0 and 31 | at most 100 ns | 4.84 ns (ss_cold, code 0) | extracted core | met |
+| lock_mismatch, 60 seeds at tt and ss_hot, code 16 | at most 100 ns | 2.52 ns, 60 of 60 locked | extracted core alone on a bench rail | met |
+| startup: rail within 1% after power-up | at most 1000 ns | 118 ns (ss_hot, code 0) | extracted core | met |
+| phase_sys: largest systematic phase error | at most 1.5 deg | 0.50 deg (ss_cold, code 0) | extracted core | met |
+| phase_rand_t0..t9: random phase sigma of each tap | at most 4 deg | 3.32 deg (PH2, tt) | extracted core alone on a bench rail | met; the 3 deg aim missed on PH2, PH9, PH3 |
+| phase_rand stretch rows | at most 2 deg | 2.22 to 3.32 deg | as above | missed (stretch rows, printed) |
+| sep_charlie: Charlie effect of a stage | at least 2 ps | 18.1 ps (tt) | schematic stages | met |
+| sep_hump: hump of the separation curve | at least 0.2 ps | 0 ps (tt) | schematic stages | missed; pending, three attempts |
+| supply: frequency change from 1.08 to 1.32 V | at most 2% | 0.49% (ss_cold, code 31) | extracted core | met |
+| power at typical, at the trimmed code | at most 5 mW | 3.92 mW (tt, code 17) | extracted core | met |
+| reach_low: f at code 0 | at most 2.000 GHz | 1.923 GHz (ff_hot) | extracted core | met |
+| reach_high: f at code 31 | at least 2.000 GHz | 1.939 GHz (ss_cold) | extracted core | missed; pending, three attempts |
+| reg_pm: regulator phase margin, running current | at least 50 deg | 81.2 deg (ss_cold, code 0) | schematic regulator, load from the extracted core | met |
+| reg_pm_reset: the same at the reset-state current | at least 50 deg | 82.3 deg (ss_cold, code 0) | as above | met |
+| reg_line: VRING change for VDD 1.08 to 1.32 V | at most 3 mV | 1.80 mV (ff_cold) | extracted core | met |
+| reg_settle_up / reg_settle_down: code step 0 to 31 / 31 to 0 | at most 200 ns | 130.2 / 118.7 ns (ss_hot) | extracted core | met |
+| dac_inl / dac_monotonic / dac_string | 5 mV / 3.2 mV / 20 uA | 0.62 mV / 6.43 mV / 2.73 uA | schematic | met |
+| reset_hold: stages 1, 3, 4 under reset | at most 10% | 8.98% (ss_cold, code 0) | extracted core | met |
+| freq_trim, model_agreement, logic_bench, logic_reset, flow rows | | not built yet | | pending |
+| shard_core: DRC (kit's Magic deck) | 0 errors | 0 | layout | pass |
+| shard_core: LVS against spice/shard_core.sp | match | match | layout | pass |
+| shard_core: core_phase_sys, core alone on a bench rail | at most 1.5 deg | 0.395 deg (ss_cold) | extracted core | met |
+| shard_core: ring nodes' wire capacitance | spread at most 1% | 18.75 fF mean, 0.96% spread | extracted core | met |
+
+The trim bench's successive approximation on transistor runs picked code 17 at tt (2.005 GHz),
+31 at ss_hot (2.011) and ss_cold (1.969), 1 at ff_hot (2.001) and 5 at ff_cold (1.989 GHz). Its
+window, 30 to 50 ns after the release, reads high while the rail still recovers from the release
+(at ss_cold, code 31, VRING falls from 0.912 to 0.901 V over the run, against 0.898 V settled in
+the lock bench), so these are not the trimmed frequencies; the trim part's rules wait 320 ns after
+each code step. The planted faults (a DAC with two taps swapped, one ring node's track drawn about
+2.5 um longer than the other nine) are both caught.
+
+Frequency at the ends of the trim range (lock bench, extracted core, same run), in GHz:
+
+| corner | code 0 | code 31 |
+|---|---|---|
+| tt | 1.241 | 2.611 |
+| ss_hot | 0.908 | 1.977 |
+| ss_cold | 0.677 | 1.939 |
+| ff_hot | 1.923 | 3.303 |
+| ff_cold | 1.699 | 3.420 |
+
+![The drawn core](doc/shard_core-layout.png)
+
+The core as drawn by layout/shard_core.tcl (33.25 x 98.04 um, 3,259.8 um^2; picture from
+`make layout-png`): five columns, one a stage, each of two half stages (the q side above, the qb
+side the same cell turned 180 degrees below) with, from the middle out, the input pairs and
+keeper, the tap buffer and the reset devices, the PH pins at the top and bottom edges; across the
+middle, the node bus of ten Metal3 tracks between eleven VSS shields. Magic's extraction gives each ring node 18.68 to 18.86 fF of wire
+and each PH wire 2.16 to 2.21 fF (shard_core sign-off run above).
+
+![Separation curve](doc/sep-curve.png)
+
+Separation curve of one stage in the closed-loop chain of benches/sep.sp (tt, schematic stages;
+sign-off run above, `make plots`): the delay rises 18.1 ps as the inputs' separation falls to
+zero (the Charlie effect); beyond the nadir it keeps rising until the chain loses its state, so
+the hump is 0 ps.
 
 ## Use
 

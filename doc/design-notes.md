@@ -163,6 +163,10 @@ one 4 um finger than four 4.5 um fingers did against two 2 um ones. Fix for the 
 pull-ups in two 10 um fingers (the widest finger that models right): 8.98% at ss_cold, code 0
 (`signoff sim signoff/shard.toml lock --corner ss_cold --at code=0`) and at the ss_cold_fastrc
 crossing, for 0.7% of frequency there (0.677 against 0.682 GHz). The matching stays as it is.
+In the sign-off run of commit 0513020 (20 um pull-ups) the worst tap reads 3.32 deg (PH2, tt), and
+three taps are over the 3 deg aim (PH2 3.32, PH9 3.28, PH3 3.23 deg). The pull-ups' extra devices
+change every seed's draws, and a sigma from 30 samples is itself uncertain by about 13%, so the
+move from 3.46 deg is not read as an improvement.
 
 ## Layout (layout/shard_core.tcl)
 
@@ -236,7 +240,7 @@ crossing, for 0.7% of frequency there (0.677 against 0.682 GHz). The matching st
    place of 100 ns), the copy's operating point at ss cold, code 0 failed every homotopy again
    (singular matrix in the DAC string) for a sink of 0.7476 mA, where 0.7449 mA had converged.
    Fix: `.option rshunt=1e12` (1 TOhm from every node to ground); both sinks converge to the same
-   point and no figure moves.
+   point and no figure moves. (Removed again with the NMOS switches, item 12.)
 10. The DAC's string of 158 segments (2 um steps, and the top and bottom built of the same steps)
    was more than half of every macro run's devices. Fix: 39 segments: 31 steps of 10 um, a top
    segment of 158.95 um (15.5 steps, one pair of heads for 15.5, matched at typical) and a bottom of
@@ -254,6 +258,24 @@ crossing, for 0.7% of frequency there (0.677 against 0.682 GHz). The matching st
    dac rows are unchanged at every corner (INL 0.62 mV at worst, every step 6.43 mV or more, string
    2.73 uA at most), and the code steps settle a little faster without the NMOS capacitance
    (ss_cold: 95.4 and 87.0 ns against 96.6 and 91.6 ns, regstep bench).
+12. regloop: with the PMOS-only tree the run at ff_cold, code 0 stopped at its first time step
+   ("timestep too small", node vdd, at 50 fs) in the sign-off run of commit 0513020, and reg_pm
+   and reg_pm_reset had no value there; the other nine runs were unchanged. The cause is the
+   1 TOhm shunt of item 9: the same deck without it ran. Fix: the shunt is gone. Without the
+   NMOS switches the copy's operating point converges at every corner and code without it, and
+   the nine other runs give the same margins to 0.001 deg (`signoff sim signoff/shard.toml
+   regloop --corner C --at code=0,31` at all five corners: worst 81.18 deg running, 82.26 deg at
+   the reset current, both ss_cold, code 0; ff_cold, code 0 gives 82.55 and 83.02 deg).
+
+## Trim bench (benches/trim.py, trim_run.sp)
+
+1. The trim bench's first form takes the frequency over 30-50 ns after the release from the
+   reset operating point, but the rail is still recovering from the release then: in the
+   sign-off run of commit 0513020, VRING at ss_cold, code 31 averaged 0.912 V over 2-12 ns and
+   0.901 V over 42-52 ns (0.898 V settled in the lock bench, 167 ns), and PH0's frequency fell
+   from 2.057 to 1.963 GHz over the same windows. Its 1.969 GHz at ss_cold, code 31 is therefore
+   1.5% above the lock bench's 1.939 GHz. Not fixed yet: the trim search of the model-and-logic
+   part waits 320 ns after each code step (doc/trim.md), and its bench must take the same wait.
 
 ## Corner crossings
 
@@ -262,31 +284,69 @@ and the passives always with the transistors. Each block's shortest bench was ru
 CI, at the four crossings the specification's ranges also allow (benches/crossings/corners.toml):
 slow cold at 1.32 V (ss_cold_1v32), fast hot at 1.08 V (ff_hot_1v08), and the passives against the
 transistors at the supply end that binds, fast hot with slow resistors and capacitors at 1.32 V
-(ff_hot_slowrc) and slow cold with fast ones at 1.08 V (ss_cold_fastrc). The regulator and the
-macro ran at the end of the trim range that binds there (slow: code 31, fast: code 0). Command:
-`make crossings`, which runs `signoff sim benches/crossings/shard.toml BENCH --corner C --at code=N`
-(and the core bench through benches/crossings/shard_core.toml) on the extracted core of
-layout/shard_core.tcl as drawn with single fingers. Every row holds there except reach_high,
+(ff_hot_slowrc) and slow cold with fast ones at 1.08 V (ss_cold_fastrc). The regulator ran at the
+end of the trim range that binds there (slow: code 31, fast: code 0), the macro at both ends.
+Command: `make crossings` on commit 0513020 (the PMOS-only DAC tree, 20 um reset pull-ups, the
+single-finger core as drawn by layout/shard_core.tcl, extracted), which runs `signoff sim
+benches/crossings/shard.toml BENCH --corner C --at code=N` and the core bench through
+benches/crossings/shard_core.toml. The crossing configuration judges reach_low and reach_high on
+both codes of one lock run, so its own lines read "missed" for the code each row does not name;
+the table gives the frequency at each code. Every row holds at the crossings except reach_high,
 which is pending at the locked corners as well.
 
 | block | bench | crossing | figures | result |
 |---|---|---|---|---|
-| shard_dac | dac | ss_cold_1v32 | INL 0.13 mV, smallest step 6.45 mV, string 2.24 uA | met |
+| shard_dac | dac | ss_cold_1v32 | INL 0.13 mV, smallest step 6.44 mV, string 2.24 uA | met |
 | shard_dac | dac | ff_hot_1v08 | INL 0.17 mV, smallest step 6.46 mV, string 2.69 uA | met |
 | shard_dac | dac | ff_hot_slowrc | INL 0.50 mV, smallest step 6.43 mV, string 2.20 uA | met |
 | shard_dac | dac | ss_cold_fastrc | INL 0.61 mV, smallest step 6.47 mV, string 2.73 uA | met |
-| shard_reg | regloop, code 31 | ss_cold_1v32 | margin 84.6 deg (84.9 at reset current), crossing 9.1 MHz, loop gain 53.6 dB | met |
-| shard_reg | regloop, code 0 | ff_hot_1v08 | margin 84.1 deg (84.4), 7.7 MHz, 52.4 dB | met |
-| shard_reg | regloop, code 0 | ff_hot_slowrc | margin 84.2 deg (84.5), 7.2 MHz, 55.5 dB | met |
-| shard_reg | regloop, code 31 | ss_cold_fastrc | margin 85.1 deg (85.6), 9.1 MHz, 41.0 dB (the headroom case) | met |
-| shard_core | core | ss_cold_1v32 | core_phase_sys 0.385 deg | met |
-| shard_core | core | ff_hot_1v08 | core_phase_sys 0.239 deg | met |
-| shard_core | core | ff_hot_slowrc | core_phase_sys 0.244 deg | met |
-| shard_core | core | ss_cold_fastrc | core_phase_sys 0.381 deg | met |
-| shard_top | lock, code 31 | ss_cold_1v32 | lock 1.27 ns, 1.963 GHz, VRING 0.8991 V, phase_sys 0.32 deg, reset hold 8.7% | met; reach_high missed |
-| shard_top | lock, code 0 | ff_hot_1v08 | lock 1.27 ns, 1.935 GHz, VRING 0.7026 V, phase_sys 0.26 deg, reset hold 7.6% | met |
-| shard_top | lock, code 0 | ff_hot_slowrc | lock 1.30 ns, 1.939 GHz, VRING 0.7032 V, phase_sys 0.27 deg, reset hold 7.4% | met |
-| shard_top | lock, code 31 | ss_cold_fastrc | lock 1.24 ns, 1.954 GHz, VRING 0.8978 V, phase_sys 0.31 deg, reset hold 9.3% | met; reach_high missed |
+| shard_reg | regloop, code 31 | ss_cold_1v32 | margin 84.5 deg (84.8 at the reset current), crossing 9.1 MHz, loop gain 53.6 dB | met |
+| shard_reg | regloop, code 0 | ff_hot_1v08 | margin 84.0 deg (84.3), 7.7 MHz, 52.4 dB | met |
+| shard_reg | regloop, code 0 | ff_hot_slowrc | margin 83.9 deg (84.2), 7.2 MHz, 55.5 dB | met |
+| shard_reg | regloop, code 31 | ss_cold_fastrc | margin 85.1 deg (85.6), 9.1 MHz, 40.8 dB (the headroom case) | met |
+| shard_core | core | ss_cold_1v32 | core_phase_sys 0.395 deg | met |
+| shard_core | core | ff_hot_1v08 | core_phase_sys 0.234 deg | met |
+| shard_core | core | ff_hot_slowrc | core_phase_sys 0.247 deg | met |
+| shard_core | core | ss_cold_fastrc | core_phase_sys 0.390 deg | met |
+| shard_top | lock, codes 0 / 31 | ss_cold_1v32 | lock 4.88 / 1.32 ns; 0.677 / 1.950 GHz; VRING 0.7016 / 0.8991 V; phase_sys 0.50 / 0.30 deg; reset hold 8.7 / 8.0%; start-up 94 ns | met; reach_high missed (1.950 GHz) |
+| shard_top | lock, codes 0 / 31 | ff_hot_1v08 | lock 1.32 / 0.79 ns; 1.923 / 3.293 GHz; VRING 0.7026 / 0.8987 V; phase_sys 0.28 / 0.21 deg; reset hold 7.1 / 8.6%; start-up 100 ns | met |
+| shard_top | lock, codes 0 / 31 | ff_hot_slowrc | lock 1.34 / 0.81 ns; 1.926 / 3.302 GHz; VRING 0.7032 / 0.8999 V; phase_sys 0.27 / 0.21 deg; reset hold 6.9 / 7.6%; start-up 94 ns | met |
+| shard_top | lock, codes 0 / 31 | ss_cold_fastrc | lock 4.81 / 1.30 ns; 0.673 / 1.940 GHz; VRING 0.7008 / 0.8978 V; phase_sys 0.50 / 0.31 deg; reset hold 9.0 / 8.5%; start-up 101 ns | met; reach_high missed (1.940 GHz) |
+
+## CPU time
+
+The sign-off run's CPU, measured side by side on one 8-core machine on 2026-12-22 with
+`/usr/bin/time signoff run signoff/shard.toml` (user plus system time of the command and all its
+simulations), both runs at once:
+
+| run | signoff/shard.toml | signoff/shard_core.toml | total |
+|---|---|---|---|
+| first cut (commit 648b4ad, schematic with estimated wire loads, `-j 3`) | 22,411 CPU-s (wall 7,676 s) | none | 22,411 CPU-s |
+| this revision (commit a414297, extracted core, `-j 4`) | 7,095 CPU-s (wall 1,901 s) | 256 CPU-s (wall 114 s) | 7,351 CPU-s, 32.8% of the first cut |
+
+The limit is 40%. A later run of commit 0513020 alone on another 8-core machine (`-j 6`) took
+6,258 CPU-s for signoff/shard.toml (wall 1,107 s), without 70 s or so of the regloop run that
+stopped at its first step there (regulator item 12). Its run folders, summed by bench with
+`tclsh scripts/cpu_sum.tcl build/signoff/shard` (each folder's first to last file time, so
+post scripts included): lock 1,076 s (11 runs), mc 1,856 s (60), trim 1,281 s (5 searches),
+regstep 849 s (5), supply 828 s (10), regloop 698 s (10), sep 306 s (1), dac 3 s, faults 4 s;
+6,901 s in all. On a 2-core machine the two runs need about 3,700 s of wall time with both cores
+busy, within CI's 120 minutes.
+
+What changed, each with the rows it feeds unchanged:
+
+- lock: the 2 us power-up at a 10 ps step ran in each of the ten lock runs (41% of the first
+  cut's total). The power-up now runs at 1 ns steps (the rail's start-up has no fast edges), and
+  the lock part starts from the reset operating point and runs 167 ns.
+- DAC: 158 segments and 62 transmission gates, more than half of every macro run's devices, are
+  now 39 segments (regulator item 10) and a PMOS-only tree (item 11): a supply run at tt, code
+  31 took 146 s against 168 s with the gates (87 s with an ideal source).
+- mc: the 60 mismatch runs (24%) simulate the extracted core alone on a bench rail for 135 ns,
+  not the whole macro.
+- supply 102 -> 72 ns, regloop and regstep 100 -> 74 ns (each window still 20 cycles or more at
+  the slowest ring).
+- layout: one gate finger a device (note 14): the extracted core has 160 MOS, not 280, and the
+  core bench takes 45 s at tt against 73-84 s.
 
 ## Limits still missed: attempts
 
@@ -326,7 +386,7 @@ widening its spread between corners.
 |---|---|---|---|
 | 1 | stage PMOS at L = 0.13 um, NMOS at 0.18 um, input NMOS 5 um, tap buffer input 2 um / 2 um at L = 0.13 um, 3.5 fF estimated wire (ideal rail, schematic) | 2.000, 1.923, 1.040 | random phase 7.7 deg rms (tap buffer, note 10); sets of this size took 5.4-5.9 mW at 2 GHz once 22 fF of drawn wire was put in |
 | 2 | a search over 24 size sets with the drawn wire (22 fF a node) and the 5 mW budget at 2 GHz (ideal rail, schematic) | best 1.758, 1.713, 1.026 within 5 mW; 1.596, 1.513, 1.055 for the set handed to the layout (PMOS 0.135 um, NMOS 0.2 um, 4 um) | every set within 5 mW stayed 12-20% short |
-| 3 | the stage as built (PMOS 0.13 um, NMOS 0.2 um, input NMOS 4 um, PMOS/NMOS 1.8), 18 um pull-ups, tap buffer input at L = 0.2 um, drawn with 18 fF a node | 1.920, 1.914, 1.003 (lock bench, extracted core, CI run) | ss_hot 1.971 at code 31; 3.76 mW at the trimmed code; random phase 2.68 deg worst tap |
+| 3 | the stage as built (PMOS 0.13 um, NMOS 0.2 um, input NMOS 4 um, PMOS/NMOS 1.8), tap buffer input at L = 0.2 um, drawn: (a) two fingers a device, 18 um pull-ups, 18 fF a node; (b) one finger a device with the input pairs around a shared drain (note 14), 18 um pull-ups; (c) as (b) with 20 um pull-ups (note 15), as built | (a) 1.920, 1.914, 1.003; (b) 1.953, 1.935, 1.009; (c) 1.939, 1.923, 1.008 (lock bench, extracted core: (a) CI run of the two-finger core, (b) sign-off run of commit 2d5ec30, (c) sign-off run of commit 0513020) | (c): ss_hot 1.977 at code 31; 3.92 mW at the trimmed code; random phase 3.32 deg worst tap; reset hold 8.98% (9.78% for (b)) |
 
 Analysis. The ratio is set by the devices: both the PMOS length that gives the speed (note 9) and
 the regulator's static error, which grows with the load step between the codes (+2.7 mV at
@@ -336,7 +396,9 @@ ff_hot, code 0 and -2.2 mV at ss_cold, code 31: VRING against vset in the lock r
 5.5 um a stage set started in wrong modes at some corners. Two OTA changes (a 50/2 mirror, a 4/2
 input pair) and a longer pass device (L = 0.2 um) moved the regulator's error by 1 mV at most (DC operating points with the ring's current as a sink). A faster ring at
 ratio 1.003 would push f(ff_hot, 0) over 2.000 GHz, so reach_low and reach_high cannot both be met
-with this ring on a 0.70-0.90 V rail. The row stays in signoff/pending with its best figure,
-1.920 GHz. reach_low holds (1.914 GHz at most). If the specification's owner judges the row out of
-reach, its out_of_reach entry is theirs to add.
+with this ring on a 0.70-0.90 V rail. The best figure of the attempts is 1.953 GHz (3b); the
+20 um pull-ups of 3c give 0.7% of it back for the reset hold's margin at ss_cold, code 0 and at
+the ss_cold_fastrc crossing, so the row stays in signoff/pending with the figure as built,
+1.939 GHz. reach_low holds (1.923 GHz at most, ff_hot). If the specification's owner judges the
+row out of reach, its out_of_reach entry is theirs to add.
 
