@@ -140,33 +140,27 @@ def _deck_lines(path) -> list:
     return _logical_lines(text)
 
 
-def deck_tstop(path) -> float:
-    """The stop time in seconds of the transient(s) the deck runs."""
-    lines = _deck_lines(path)
-    params = _params(lines)
-    cards, commands, has_control, has_run = [], [], False, False
+def _words(lines):
+    """(words, inside the .control block) of each line; the .control and .endc lines are left out."""
     in_control = False
     for line in lines:
         words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
         head = words[0].lower()
         if head == ".control":
-            in_control, has_control = True, True
-            continue
-        if head == ".endc":
+            in_control = True
+        elif head == ".endc":
             in_control = False
-            continue
-        if in_control:
-            if head == "run":
-                has_run = True
-            elif head == "tran":
-                commands.append(words)
-        elif head == ".tran":
-            cards.append(words)
-    runs = list(commands)
-    if not has_control or not commands or has_run:
-        runs += cards
-    if not runs:
-        raise DeckError(f"{path}: no transient (.tran or tran) found")
+        else:
+            yield words, in_control
+
+
+def control_words(lines):
+    """The words of each line of the deck's .control block."""
+    return [words for words, in_control in _words(lines) if in_control]
+
+
+def _one_tstop(path, runs, params, many: str, hint: str = "") -> float:
+    """The TSTOP that all the transients in `runs` share; `many` says what differed."""
     stops = set()
     for words in runs:
         if len(words) < 3:
@@ -174,8 +168,25 @@ def deck_tstop(path) -> float:
         stops.add(_value(words[2], params))
     if len(stops) != 1:
         listed = ", ".join(f"{s:.6g}" for s in sorted(stops))
-        raise DeckError(f"{path}: transients of different lengths ({listed} s); give --tstop")
-    tstop = stops.pop()
+        raise DeckError(f"{path}: {many} ({listed} s){hint}")
+    return stops.pop()
+
+
+def deck_tstop(path) -> float:
+    """The stop time in seconds of the transient(s) the deck runs."""
+    lines = _deck_lines(path)
+    params = _params(lines)
+    cards = [w for w, inside in _words(lines) if not inside and w[0].lower() == ".tran"]
+    control = control_words(lines)
+    commands = [w for w in control if w[0].lower() == "tran"]
+    has_control = any(line.split()[0].lower() == ".control" for line in lines)
+    has_run = any(w[0].lower() == "run" for w in control)
+    runs = list(commands)
+    if not has_control or not commands or has_run:
+        runs += cards
+    if not runs:
+        raise DeckError(f"{path}: no transient (.tran or tran) found")
+    tstop = _one_tstop(path, runs, params, "transients of different lengths", "; give --tstop")
     if not tstop > 0:
         raise DeckError(f"{path}: tstop {tstop} is not positive")
     return tstop
@@ -185,36 +196,12 @@ def write_tstops(path) -> dict:
     """{raw file name: tstop in s} of every `write` in the deck's .control block."""
     lines = _deck_lines(path)
     params = _params(lines)
-    cards = []
-    for line in lines:
-        words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
-        if words[0].lower() == ".tran":
-            cards.append(words)
-    card_tstop = None
-    if cards:
-        stops = set()
-        for words in cards:
-            if len(words) < 3:
-                raise DeckError(f"{path}: transient without TSTOP: {' '.join(words)!r}")
-            stops.add(_value(words[2], params))
-        if len(stops) != 1:
-            raise DeckError(f"{path}: .tran cards of different lengths")
-        card_tstop = stops.pop()
-
+    cards = [w for w, inside in _words(lines) if not inside and w[0].lower() == ".tran"]
+    card_tstop = _one_tstop(path, cards, params, ".tran cards of different lengths") if cards else None
     out = {}
     tstop = None
-    in_control = False
-    for line in lines:
-        words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
+    for words in control_words(lines):
         head = words[0].lower()
-        if head == ".control":
-            in_control = True
-            continue
-        if head == ".endc":
-            in_control = False
-            continue
-        if not in_control:
-            continue
         if head == "tran":
             if len(words) < 3:
                 raise DeckError(f"{path}: transient without TSTOP: {' '.join(words)!r}")

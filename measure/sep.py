@@ -60,7 +60,7 @@ import numpy as np
 from . import cli
 from .cli import MeasureError
 from .crossings import crossings
-from .deck import DeckError, _logical_lines, spice_number
+from .deck import DeckError, _logical_lines, control_words, spice_number
 from .rawfile import RawFileError, read_raw
 
 PS = 1e-12
@@ -96,18 +96,8 @@ def deck_writes(path: str) -> dict:
     out = {}
     tstop = None
     loops = []
-    in_control = False
-    for line in lines:
-        words = line.split()
+    for words in control_words(lines):
         head = words[0].lower()
-        if head == ".control":
-            in_control = True
-            continue
-        if head == ".endc":
-            in_control = False
-            continue
-        if not in_control:
-            continue
         if head == "foreach":
             loops.append(max(len(words) - 2, 0))
         elif head in ("while", "repeat", "dowhile"):
@@ -118,7 +108,7 @@ def deck_writes(path: str) -> dict:
             loops.pop()
         elif head == "tran":
             if len(words) < 3:
-                raise MeasureError(f"{path}: tran without TSTOP: {line!r}")
+                raise MeasureError(f"{path}: tran without TSTOP: {' '.join(words)!r}")
             try:
                 tstop = spice_number(words[2])
             except DeckError as err:
