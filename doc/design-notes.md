@@ -185,6 +185,22 @@ move from 3.46 deg is not read as an improvement.
 5. The four nodes of the end stages (n0, n4, n5, n9) carry about 0.16 fF more than the other six,
    which sets the spread at 0.96% of the 1% allowed. Its cause has not been looked into yet.
 
+Extracted wire capacitance of the core as built (capacitance report of the shard_core sign-off run
+of commit 0513020, `tclsh benches/core_caps.tcl` on Magic's extraction: the sum of the extracted
+capacitors on each net, to substrate and to other nets; the devices' own capacitance is in their
+models). Ring nodes n0..n4 are q0..q4 and n5..n9 are qb0..qb4; PH wires run from each tap buffer to
+its pin, with the 20 fF load outside the core.
+
+| ring node | n0 | n1 | n2 | n3 | n4 | n5 | n6 | n7 | n8 | n9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wire, fF | 18.826 | 18.697 | 18.695 | 18.699 | 18.858 | 18.852 | 18.694 | 18.691 | 18.678 | 18.856 |
+
+| PH wire | PH0 | PH1 | PH2 | PH3 | PH4 | PH5 | PH6 | PH7 | PH8 | PH9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wire, fF | 2.164 | 2.205 | 2.205 | 2.172 | 2.205 | 2.211 | 2.205 | 2.205 | 2.215 | 2.205 |
+
+Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
+
 ## Measurement (measure/)
 
 - The first ring-down test case (R1) did not catch the fault it was meant to: its ringing tail
