@@ -4,9 +4,8 @@ SHARD design review
 The findings of the design reviews and the test or run in this project that covers each fix. R1
 to R13 were found on the architecture before any circuit existed, S1 on the trim rules, and F1 to
 F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
-``.ci/run`` makes it. Figures are from the sign-off run of commit 0513020 (2026-12-22), with the
-regulator's loop from ``signoff sim signoff/shard.toml regloop`` at every corner on the deck as
-committed, and from the extracted core unless marked schematic.
+``.ci/run`` makes it. Figures are from the CI run of commit 3e799ec (2026-12-22, a clean clone),
+and from the extracted core unless marked schematic.
 
 .. list-table::
    :header-rows: 1

@@ -29,14 +29,14 @@ shifter of the trim counter, the Tcl tester procedure and the datasheet. Each is
 
 ## Results
 
-Figures of the sign-off run of commit 0513020 on 2026-12-22 (`signoff run signoff/shard.toml` and
-`signoff run signoff/shard_core.toml`), except the regulator's two margins, which come from
-`signoff sim signoff/shard.toml regloop --corner C --at code=0,31` at all five corners on the deck
-as committed (the sign-off run had one of its ten regloop runs stop at its first step; design
-notes, regulator item 12). "Extracted core" means the ring and tap buffers are Magic's extraction of
-layout/shard_core.tcl, with the DAC and the regulator as schematic; "schematic" means nothing in
-the run is extracted. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold, each at its locked supply
-and temperature; figures are the worst over the corners and codes the row names.
+Figures of the CI run of commit 3e799ec on 2026-12-22 (`.ci/run` on a clean clone: `signoff run
+signoff/shard.toml` and `signoff run signoff/shard_core.toml`); the sign-off run of commit 0513020
+gave the same figure in every row it measured (its regloop run at ff_cold, code 0 stopped at the
+first step; design notes, regulator item 12). "Extracted core" means the ring and tap buffers are
+Magic's extraction of layout/shard_core.tcl, with the DAC and the regulator as schematic;
+"schematic" means nothing in the run is extracted. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold,
+each at its locked supply and temperature; figures are the worst over the corners and codes the row
+names.
 
 | row | limit | figure (where) | netlist | status |
 |---|---|---|---|---|
@@ -90,12 +90,12 @@ The core as drawn by layout/shard_core.tcl (33.25 x 98.04 um, 3,259.8 um^2; pict
 side the same cell turned 180 degrees below) with, from the middle out, the input pairs and
 keeper, the tap buffer and the reset devices, the PH pins at the top and bottom edges; across the
 middle, the node bus of ten Metal3 tracks between eleven VSS shields. Magic's extraction gives each ring node 18.68 to 18.86 fF of wire
-and each PH wire 2.16 to 2.21 fF (shard_core sign-off run above).
+and each PH wire 2.16 to 2.22 fF (shard_core run of the CI run above).
 
 ![Separation curve](doc/sep-curve.png)
 
 Separation curve of one stage in the closed-loop chain of benches/sep.sp (tt, schematic stages;
-sign-off run above, `make plots`): the delay rises 18.1 ps as the inputs' separation falls to
+plotted from the sign-off run of commit 0513020, `make plots`): the delay rises 18.1 ps as the inputs' separation falls to
 zero (the Charlie effect); beyond the nadir it keeps rising until the chain loses its state, so
 the hump is 0 ps.
 

@@ -346,7 +346,10 @@ stopped at its first step there (regulator item 12). Its run folders, summed by 
 `tclsh scripts/cpu_sum.tcl build/signoff/shard` (each folder's first to last file time, so
 post scripts included): lock 1,076 s (11 runs), mc 1,856 s (60), trim 1,281 s (5 searches),
 regstep 849 s (5), supply 828 s (10), regloop 698 s (10), sep 306 s (1), dac 3 s, faults 4 s;
-6,901 s in all. On a 2-core machine the two runs need about 3,700 s of wall time with both cores
+6,901 s in all. The CI run of commit 3e799ec (`.ci/run` on a clean clone with an empty HOME, on
+the same 8-core machine, nothing else running) took 971 s of wall time for pytest, the layout and
+both sign-off runs; its folders sum to 7,384 s (signoff/shard.toml 7,151 s with all ten regloop
+runs, signoff/shard_core.toml 233 s). On a 2-core machine the two runs need about 3,700 s of wall time with both cores
 busy, within CI's 120 minutes.
 
 What changed, each with the rows it feeds unchanged:
