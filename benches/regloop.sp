@@ -73,7 +73,6 @@ Vinj inj 0 dc 0 ac 1
 * the window's start as a node the control section can read
 Vtstart ntstart 0 {tstart}
 
-
 .save v(vring) v(ph0) v(xdut.vset) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(fb2) v(vset2)
 + v(ntstart)
 * 5 ps print step (the largest step): the running current agrees with a 1 ps run within 0.02%.

@@ -140,23 +140,28 @@ def _deck_lines(path) -> list:
     return _logical_lines(text)
 
 
-def _words(lines):
-    """(words, inside the .control block) of each line; the .control and .endc lines are left out."""
-    in_control = False
+def _parts(lines):
+    """The deck's .tran cards, and the words of each line of its .control block (None without one)."""
+    cards, control, in_control = [], None, False
     for line in lines:
         words = re.findall(r"\{[^}]*\}|'[^']*'|\S+", line)
         head = words[0].lower()
         if head == ".control":
             in_control = True
+            if control is None:
+                control = []
         elif head == ".endc":
             in_control = False
-        else:
-            yield words, in_control
+        elif in_control:
+            control.append(words)
+        elif head == ".tran":
+            cards.append(words)
+    return cards, control
 
 
-def control_words(lines):
+def control_words(path) -> list:
     """The words of each line of the deck's .control block."""
-    return [words for words, in_control in _words(lines) if in_control]
+    return _parts(_deck_lines(path))[1] or []
 
 
 def _one_tstop(path, runs, params, many: str, hint: str = "") -> float:
@@ -176,13 +181,11 @@ def deck_tstop(path) -> float:
     """The stop time in seconds of the transient(s) the deck runs."""
     lines = _deck_lines(path)
     params = _params(lines)
-    cards = [w for w, inside in _words(lines) if not inside and w[0].lower() == ".tran"]
-    control = control_words(lines)
-    commands = [w for w in control if w[0].lower() == "tran"]
-    has_control = any(line.split()[0].lower() == ".control" for line in lines)
-    has_run = any(w[0].lower() == "run" for w in control)
+    cards, control = _parts(lines)
+    commands = [w for w in control or [] if w[0].lower() == "tran"]
+    has_run = any(w[0].lower() == "run" for w in control or [])
     runs = list(commands)
-    if not has_control or not commands or has_run:
+    if control is None or not commands or has_run:
         runs += cards
     if not runs:
         raise DeckError(f"{path}: no transient (.tran or tran) found")
@@ -196,11 +199,11 @@ def write_tstops(path) -> dict:
     """{raw file name: tstop in s} of every `write` in the deck's .control block."""
     lines = _deck_lines(path)
     params = _params(lines)
-    cards = [w for w, inside in _words(lines) if not inside and w[0].lower() == ".tran"]
+    cards, control = _parts(lines)
     card_tstop = _one_tstop(path, cards, params, ".tran cards of different lengths") if cards else None
     out = {}
     tstop = None
-    for words in control_words(lines):
+    for words in control or []:
         head = words[0].lower()
         if head == "tran":
             if len(words) < 3:

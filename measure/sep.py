@@ -60,7 +60,7 @@ import numpy as np
 from . import cli
 from .cli import MeasureError
 from .crossings import crossings
-from .deck import DeckError, _logical_lines, control_words, spice_number
+from .deck import DeckError, control_words, spice_number
 from .rawfile import RawFileError, read_raw
 
 PS = 1e-12
@@ -89,14 +89,13 @@ def deck_writes(path: str) -> dict:
 
     A `write` inside `foreach` loops writes once per value of each loop around it."""
     try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            lines = _logical_lines(fh.read())
-    except OSError as err:
-        raise MeasureError(f"cannot read deck {path}: {err}") from None
+        control = control_words(path)
+    except DeckError as err:
+        raise MeasureError(str(err)) from None
     out = {}
     tstop = None
     loops = []
-    for words in control_words(lines):
+    for words in control:
         head = words[0].lower()
         if head == "foreach":
             loops.append(max(len(words) - 2, 0))

@@ -340,28 +340,28 @@ simulations), both runs at once:
 | first cut (commit 648b4ad, schematic with estimated wire loads, `-j 3`) | 22,411 CPU-s (wall 7,676 s) | none | 22,411 CPU-s |
 | this revision (commit a414297, extracted core, `-j 4`) | 7,095 CPU-s (wall 1,901 s) | 256 CPU-s (wall 114 s) | 7,351 CPU-s, 32.8% of the first cut |
 
-The limit is 40%. A later run of commit 0513020 alone on another 8-core machine (`-j 6`) took
-6,258 CPU-s for signoff/shard.toml (wall 1,107 s), without 70 s or so of the regloop run that
-stopped at its first step there (regulator item 12). Its run folders, summed by bench with
-`tclsh scripts/cpu_sum.tcl build/signoff/shard` (each folder's first to last file time, so
-post scripts included): lock 1,076 s (11 runs), mc 1,856 s (60), trim 1,281 s (5 searches),
-regstep 849 s (5), supply 828 s (10), regloop 698 s (10), sep 306 s (1), dac 3 s, faults 4 s;
-6,901 s in all. The CI run of commit 3e799ec (`.ci/run` on a clean clone with an empty HOME, on
-the same 8-core machine, nothing else running) took 971 s of wall time for pytest, the layout and
-both sign-off runs; its folders sum to 7,384 s (signoff/shard.toml 7,151 s with all ten regloop
-runs, signoff/shard_core.toml 233 s). On a 2-core machine the two runs need about 3,700 s of wall time with both cores
-busy, within CI's 120 minutes.
+The limit is 40%. A later run of commit 0513020 alone on another 8-core machine (`-j 6`) took 6,258
+CPU-s for signoff/shard.toml (wall 1,107 s), without 70 s or so of the regloop run that stopped at
+its first step there (regulator item 12). Its run folders, summed by bench with `tclsh
+scripts/cpu_sum.tcl build/signoff/shard` (each folder's first to last file time, so post scripts
+included): lock 1,076 s (11 runs), mc 1,856 s (60), trim 1,281 s (5 searches), regstep 849 s (5),
+supply 828 s (10), regloop 698 s (10), sep 306 s (1), dac 3 s, faults 4 s; 6,901 s in all. The CI
+run of commit 3e799ec (`.ci/run` on a clean clone with an empty HOME, on that machine, nothing else
+running) took 971 s of wall time for pytest, the layout and both sign-off runs; its folders sum to
+7,384 s (signoff/shard.toml 7,151 s with all ten regloop runs, signoff/shard_core.toml 233 s). On a
+2-core machine the two runs need about 3,700 s of wall time with both cores busy, within CI's 120
+minutes.
 
 What changed, each with the rows it feeds unchanged:
 
-- lock: the 2 us power-up at a 10 ps step ran in each of the ten lock runs (41% of the first
-  cut's total). The power-up now runs at 1 ns steps (the rail's start-up has no fast edges), and
-  the lock part starts from the reset operating point and runs 167 ns.
+- lock: the 2 us power-up at a 10 ps step ran in each of the ten lock runs (41% of the first cut's
+  CI run, summed over its run folders). The power-up now runs at 1 ns steps (the rail's start-up has
+  no fast edges), and the lock part starts from the reset operating point and runs 167 ns.
 - DAC: 158 segments and 62 transmission gates, more than half of every macro run's devices, are
   now 39 segments (regulator item 10) and a PMOS-only tree (item 11): a supply run at tt, code
   31 took 146 s against 168 s with the gates (87 s with an ideal source).
-- mc: the 60 mismatch runs (24%) simulate the extracted core alone on a bench rail for 135 ns,
-  not the whole macro.
+- mc: the 60 mismatch runs (24% of that CI run) simulate the extracted core alone on a bench rail
+  for 135 ns, not the whole macro.
 - supply 102 -> 72 ns, regloop and regstep 100 -> 74 ns (each window still 20 cycles or more at
   the slowest ring).
 - layout: one gate finger a device (note 14): the extracted core has 160 MOS, not 280, and the
@@ -408,16 +408,17 @@ widening its spread between corners.
 | 3 | the stage as built (PMOS 0.13 um, NMOS 0.2 um, input NMOS 4 um, PMOS/NMOS 1.8), tap buffer input at L = 0.2 um, drawn: (a) two fingers a device, 18 um pull-ups, 18 fF a node; (b) one finger a device with the input pairs around a shared drain (note 14), 18 um pull-ups; (c) as (b) with 20 um pull-ups (note 15), as built | (a) 1.920, 1.914, 1.003; (b) 1.953, 1.935, 1.009; (c) 1.939, 1.923, 1.008 (lock bench, extracted core: (a) CI run of the two-finger core, (b) sign-off run of commit 2d5ec30, (c) sign-off run of commit 0513020) | (c): ss_hot 1.977 at code 31; 3.92 mW at the trimmed code; random phase 3.32 deg worst tap; reset hold 8.98% (9.78% for (b)) |
 
 Analysis. The ratio is set by the devices: both the PMOS length that gives the speed (note 9) and
-the regulator's static error, which grows with the load step between the codes (+2.7 mV at
-ff_hot, code 0 and -2.2 mV at ss_cold, code 31: VRING against vset in the lock runs), take it from
-1.045 on the ideal rail to 1.003 in the macro. A longer PMOS raises the ratio (0.14-0.16 um gave
-1.09-1.13 on the ideal rail) but cost 5-12% of speed, which wider stages did not buy back: above
-5.5 um a stage set started in wrong modes at some corners. Two OTA changes (a 50/2 mirror, a 4/2
-input pair) and a longer pass device (L = 0.2 um) moved the regulator's error by 1 mV at most (DC operating points with the ring's current as a sink). A faster ring at
-ratio 1.003 would push f(ff_hot, 0) over 2.000 GHz, so reach_low and reach_high cannot both be met
-with this ring on a 0.70-0.90 V rail. The best figure of the attempts is 1.953 GHz (3b); the
-20 um pull-ups of 3c give 0.7% of it back for the reset hold's margin at ss_cold, code 0 and at
-the ss_cold_fastrc crossing, so the row stays in signoff/pending with the figure as built,
-1.939 GHz. reach_low holds (1.923 GHz at most, ff_hot). If the specification's owner judges the
-row out of reach, its out_of_reach entry is theirs to add.
+the regulator's static error, which grows with the load step between the codes (+2.7 mV at ff_hot,
+code 0 and -2.2 mV at ss_cold, code 31: VRING against vset in the lock runs), take it from 1.045 on
+the ideal rail to 1.003-1.009 in the macro (attempt 3). A longer PMOS raises the ratio (0.14-0.16 um
+gave 1.09-1.13 on the ideal rail) but cost 5-12% of speed, which wider stages did not buy back:
+above 5.5 um a stage set started in wrong modes at some corners. Two OTA changes (a 50/2 mirror, a
+4/2 input pair) and a longer pass device (L = 0.2 um) moved the regulator's error by 1 mV at most
+(DC operating points with the ring's current as a sink). A faster ring at ratio 1.008 would push
+f(ff_hot, 0) over 2.000 GHz, so reach_low and reach_high cannot both be met with this ring on a
+0.70-0.90 V rail. The best figure of the attempts is 1.953 GHz (3b); the 20 um pull-ups of 3c give
+0.7% of it back for the reset hold's margin at ss_cold, code 0 and at the ss_cold_fastrc crossing,
+so the row stays in signoff/pending with the figure as built, 1.939 GHz. reach_low holds (1.923 GHz
+at most, ff_hot). If the specification's owner judges the row out of reach, its out_of_reach entry
+is theirs to add.
 
