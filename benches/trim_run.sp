@@ -1,20 +1,62 @@
-* trim_run: one short transistor run of the SHARD macro at trim code `code`, for the trim search
-* (benches/trim.py writes a copy per code with the sign-off header and cells included).
-* From the operating point (RST high, supplies up: VRING is settled at this code before the ring
-* starts), RST released at 2 ns, run to 52 ns: lock takes under 5 ns at every corner seen, and
-* the frequency and supply power are taken over the last 20 ns of ten taps (11 or more cycles
-* down to 0.55 GHz).
+* trim_run: the SHARD macro at the code that the trim found, trim off, from its reset operating point
+* RST is released at 2 ns and the run goes on until the rail has recovered from the release (about
+* 130 ns at the slow corners). Over the last 30 ns: PH0's frequency (checked against PH5), the mean
+* rail and the supply power; the rail's mean over the 30 ns before that gives its drift.
+* Echoes "freq_hz F", "freq5_hz F", "vring_v V", "drift_mv D", "power_w P".
 .include ../spice/shard_top.sp
 
 .param code=16
 .param trel=2n
+.param tstop=162n
 .include macro_from_op.sp
 
-.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(vdd)
-+ i(vvdd)
+Vtstop ntstop 0 {tstop}
+
+.save v(ph0) v(ph5) v(vring) v(vdd) i(vvdd) v(ntstop)
+.tran 10p {tstop}
 
 .control
-tran 10p 52n
-write trim.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(vdd) i(vvdd)
+op
+run
+let tend = v(ntstop)[0]
+let tw = tend - 30n
+let tp = tend - 60n
+let vrm = -1
+let vrp = -1
+meas tran vrm avg v(vring) from=$&tw to=$&tend
+meas tran vrp avg v(vring) from=$&tp to=$&tw
+let vh = vrm/2
+let ta = -1
+let tb = -1
+let tc = -1
+let td = -1
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(ph0)=$&vh rise=1 td=$&tw
+meas tran t2 when v(ph0)=$&vh rise=2 td=$&tw
+if (vrm > 0) & (t1 > 0) & (t2 > t1)
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tw
+  meas tran tb when v(ph0)=$&vh rise=LAST td=$&tw
+  meas tran tc when v(ph5)=$&vh rise=1 td=$&tw
+  meas tran td when v(ph5)=$&vh rise=LAST td=$&tw
+end
+if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
+  let n0 = floor((tb - ta)/(t2 - t1) + 0.5)
+  let n5 = floor((td - tc)/(t2 - t1) + 0.5)
+  let freq_hz = n0/(tb - ta)
+  let freq5_hz = n5/(td - tc)
+  let pw = v(vdd)*(-i(vvdd))
+  let power_w = -1
+  meas tran power_w avg pw from=$&ta to=$&tb
+  let drift_mv = 1000*(vrm - vrp)
+  echo "cycles $&n0 $&n5"
+  echo "freq_hz $&freq_hz"
+  echo "freq5_hz $&freq5_hz"
+  echo "vring_v $&vrm"
+  echo "drift_mv $&drift_mv"
+  echo "power_w $&power_w"
+else
+  echo "ERROR: no PH0 and PH5 cycles over the last 30 ns"
+end
 .endc
 .end

@@ -1,39 +1,78 @@
-# Trim mode: the rules the trim logic is built to
+# Trim mode
 
-Not built yet: the trim counter's divide-by-2 (shard_div2), its level shifter (shard_ls), the
-SystemVerilog SAR logic (rtl/shard_trim.sv), the real-number model (model/shard_model.sv) and the
-Tcl tester procedure. Each stands in signoff/pending. This page fixes what they are built to, so
-that the logic, its bench and the model agree on one reference.
+The ring's frequency at a given code moves by a factor of two across the corners, so every part is
+trimmed once on the tester. In trim mode the macro measures its own frequency against the tester's
+REFCLK and searches the 5-bit DAC code that puts it nearest 2.000 GHz. The tester reads the code
+and writes it to the CODE pins for normal running.
 
-What exists now is the first form of the trim command bench (benches/trim.py): a 5-bit successive
-approximation and a nearest-code step on short transistor runs, each started with the rail already
-settled at its code. It measures the frequency from the taps' crossing times; it counts nothing
-against REFCLK, and says nothing about the wait a code step needs.
+## Signal path
 
-## Reference clock, count window and target
+PH0 and PH5 clock a transistor divide-by-2 (shard_div2) on VRING, and a second shard_div2 halves
+that again. The divide-by-4 clock is taken to VDD level by shard_ls and drives the trim logic
+(rtl/shard_trim.sv) as trim_clk. The kit's slow Liberty gives a lone toggle flip-flop 0.25-0.27 ns
+clock to output, a 0.19 ns setup and a 0.24-0.27 ns minimum pulse, which fails at the 2.0-3.4 GHz
+the search visits, so the logic never sees the ring clock itself. With TRIM_EN low the divider and
+the level shifter are held and draw under 1 uA. The eight taps that don't clock the divider carry
+identical dummy devices, so every PH pin keeps the same load.
+
+## Counting rules
 
 | quantity | value | reason |
 |---|---|---|
-| REFCLK | 50.000 MHz, +-100 ppm, VDD-level logic | a common board and tester reference; its error is 50 times below one count |
-| count | PH0 through shard_div2 (f/2), then the SystemVerilog counter from its second stage | the first flip-flop can't toggle at 2.0-2.3 GHz on the slow Liberty (design review R9) |
-| window | 64 REFCLK cycles (1.280 us) | one count of f/2 is then 0.078% of f, a twentieth of the smallest code step (1.5%) |
-| target count | 1280 counts of f/2 in the window: f = 1280 x 2 x 50 MHz / 64 = 2.000 GHz | |
-| settling wait | 16 REFCLK cycles (320 ns) after every code step, before the window opens | the regulator settles to LSB/4 within 200 ns of a code step (project rows reg_settle_up and reg_settle_down); the wait is counted in REFCLK cycles, not taken from the model |
-| nearest-code step | after the fifth bit, the counts at code and code + 1 are compared with 1280 and the nearer code kept | quantisation at most half the real step |
+| REFCLK | 50.000 MHz, +-100 ppm, VDD-level logic | a common board and tester reference; its error is 15 times below one count |
+| count | trim_clk (f/4), counted by the logic | |
+| window | 64 REFCLK cycles (1.280 us) | one count of f/4 is then 0.156% of f, a tenth of the smallest code step (1.5%) |
+| target count | 640: f = 640 x 4 x 50 MHz / 64 = 2.000 GHz | |
+| settling wait | 16 REFCLK cycles (320 ns) after every code step, before the window opens | the regulator settles to LSB/4 within 200 ns of a full-range code step (project rows reg_settle_up and reg_settle_down); the wait is counted in REFCLK cycles, not taken from the model |
+| count limit | 4095, the counter stops there | a count can't wrap round to a small value |
 
-A count taken at another REFCLK frequency scales with it: at 25 MHz every count is twice the
-target's scale and the search would end at the bottom of the range. So:
+The window's gate crosses into the trim_clk domain through two flip-flops, and the counter is read
+four REFCLK cycles after the gate falls, when it has stopped. Both ends of the window pass the
+same synchroniser, so its delay cancels to within a count.
 
-- the logic's bench runs the SAR against the model with REFCLK at exactly 50.000 MHz and at both
-  ends of its tolerance, and has a case at a wrong REFCLK (25 MHz) whose expected outcome is a code
-  at an end of the range (0 or 31), which the tester procedure must reject;
-- the Tcl tester procedure states the REFCLK it applies, reads TRIM_CODE after TRIM_DONE, and
-  rejects code 0 and code 31 as a failed trim (the range's ends are where a wrong reference or an
-  unreachable corner lands), instead of writing them as the CODE pin setting;
-- the model gives VRING a settling response after a code step (a first-order step with the time
-  constant the regulator's code-step bench measures at that corner), not an instant one, so that
-  logic that opens its window before the rail has settled counts a wrong frequency and fails its
-  bench.
+## Search
 
-These rules stand in signoff/pending as `trim_refclk_rule` until the logic, its bench and the
-model are built to them.
+The logic runs a successive approximation from the most significant bit, keeping a bit while the
+count at the trial code is at or below 640:
+
+    code = 0
+    for bit in 16, 8, 4, 2, 1:
+        if count(code | bit) <= 640:
+            code |= bit
+
+It then counts at code + 1 (unless that was the last trial, or code is 31) and at code itself (if
+no trial was kept), and keeps whichever of the two counts nearer 640; a tie keeps the lower code.
+The nearest-code step makes the quantisation at most half the real step (1.2% at most). A search
+takes five to seven counts of 84 REFCLK cycles, under 12 us.
+
+TRIM_DONE rises with TRIM_CODE (the code kept) and TRIM_COUNT (its count). While TRIM_EN is high
+the DAC takes the search's code, otherwise the CODE pins. Dropping TRIM_EN ends a search and clears
+TRIM_DONE; raising it again starts a new one.
+
+## Tester procedure
+
+tester/shard_trim.tcl holds the procedure. It states the REFCLK it applies, resets the logic,
+raises TRIM_EN and waits for TRIM_DONE for at most 1000 REFCLK cycles. It then reads TRIM_CODE and
+TRIM_COUNT, drops TRIM_EN and converts the count to a frequency at its own REFCLK:
+f = count x 4 x f_REFCLK / 64. A part whose count at the reported code is more than 3% from
+2.000 GHz is refused, and so is a part that gives no TRIM_DONE or an unknown output. Otherwise the
+code becomes the CODE pin setting.
+
+The check on the count, not only on the code, is what catches a wrong reference. At 25 MHz every
+count is twice the target's scale, the search ends at code 0, and the count there stands for
+about 2.5 GHz at the stated 50 MHz, so the part is refused. A code at an end of the range is
+accepted only when its own count is within the 3%. At ss_hot, for example, code 31 runs at
+1.977 GHz, which is within the tolerance, while at ss_cold it runs at 1.939 GHz, which is not.
+
+## Model and trim bench
+
+The trim bench (benches/trim.tcl) runs the procedure at every corner against the logic and the
+real-number model (model/shard_model.sv) in Icarus. The model's parameters come from block runs at
+the same corner inside the bench: the extracted core on five bench rails from 0.70 to 0.90 V
+(frequency, current, and at 0.80 V the ten phase offsets), then the DAC and regulator loaded by
+that ring current (the rail at each of the 32 codes, its VDD sensitivity, and the time constant of
+a code step from 8 to 24). The model's rail follows a code step as a first-order response with that
+time constant, so logic that opened its window before the rail settled would count a wrong
+frequency. The bench then runs the macro on transistors at the code found, with trim off, for
+160 ns after reset release (the rail has recovered from the release by then), and compares the
+frequency with the model's at that code.
