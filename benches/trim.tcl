@@ -14,9 +14,9 @@ source [file join $root tester shard_device.tcl]
 
 set osdi_files {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
 set rails {0.70 0.75 0.80 0.85 0.90}
-# the model's rail at the code found: wait, then count PH0 over this many REFCLK cycles
+# the model at the code found: a 1 us wait (REFCLK cycles), then PH0 counted over 10 us
 set model_wait 50
-set model_count 500
+set model_gate_ns 10000
 
 proc fail {message} {
     puts stderr "trim: FAIL: $message"
@@ -192,7 +192,7 @@ if {[catch {
     }
     shard_trim::expect_ok [{*}$tester drive code $code]
     shard_trim::expect_ok [{*}$tester wait $model_wait]
-    set answer [{*}$tester count ph0 $model_count]
+    set answer [{*}$tester count ph0 $model_gate_ns]
     if {![regexp {^count (\d+)$} $answer -> edges]} {
         error "unexpected answer to count: $answer"
     }
@@ -200,7 +200,7 @@ if {[catch {
 } message]} {
     fail "search: $message"
 }
-set model_hz [expr {$edges * [dict get $result refclk_hz] / double($model_count)}]
+set model_hz [expr {$edges / ($model_gate_ns * 1e-9)}]
 puts stderr "trim: tester: [dict get $result status] code $code count [dict get $result count]\
     [dict get $result reason]"
 

@@ -1,6 +1,6 @@
 # model_records: the model's records too long for CI, from the parameter files of the trim bench
 #   tclsh scripts/model_records.tcl OUTFOLDER PARAMS...
-# For each parameter file (one corner): f at the 32 codes, trim off, counted on PH0 over 2 us
+# For each parameter file (one corner): f at the 32 codes, trim off, counted on PH0 over 4 us
 # after a 1 us wait; then the tester's trim with REFCLK at 50.000 MHz, at both ends of +-100 ppm
 # and at 25 MHz. Prints a table a corner, and writes OUTFOLDER/CORNER.freq (code, GHz).
 
@@ -35,8 +35,8 @@ foreach params $files {
     for {set code 0} {$code < 32} {incr code} {
         {*}$tester drive code $code
         {*}$tester wait 50
-        regexp {^count (\d+)$} [{*}$tester count ph0 100] -> edges
-        set ghz [expr {$edges * 50e6 / 100.0 * 1e-9}]
+        regexp {^count (\d+)$} [{*}$tester count ph0 4000] -> edges
+        set ghz [expr {$edges / 4000.0}]
         puts $handle [format "%d %.5f" $code $ghz]
         lappend row [format "%2d %.4f" $code $ghz]
         if {[llength $row] == 8} {

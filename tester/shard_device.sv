@@ -1,8 +1,9 @@
 // shard_device: the SHARD macro as the tester sees it in simulation, the trim logic on the
 // real-number model, run one tester command a line from standard input:
 //   refclk HZ | drive PIN VALUE | wait CYCLES | match PIN VALUE CYCLES | strobe PIN
-//   | count PIN CYCLES | quit
-// Each command answers one line on standard output; times are counted in REFCLK cycles.
+//   | count PIN NS | quit
+// Each command answers one line on standard output. Waits are counted in REFCLK cycles, while
+// `count` is the tester's frequency counter and gates on its own timebase, in ns.
 `timescale 1ns / 1fs
 
 module shard_device;
@@ -77,7 +78,7 @@ module shard_device;
 
     initial begin
         string line, command, pin;
-        longint value, cycles, want;
+        longint value, cycles, want, gate_ns;
         real hz;
         int status, n;
 
@@ -126,15 +127,14 @@ module shard_device;
                 if (value == -1) answer($sformatf("%s x", pin));
                 else answer($sformatf("%s %0d", pin, value));
 
-            // rising edges of a PH pin or of trim_clk over a number of REFCLK cycles
+            // rising edges of a PH pin or of trim_clk over a gate of the tester's own timebase
             end else if (command == "count") begin
-                status = $sscanf(line, "%s %s %d", command, pin, cycles);
-                if (status != 3 || pin_index(pin) < 0) refuse({"count: ", line});
+                status = $sscanf(line, "%s %s %d", command, pin, gate_ns);
+                if (status != 3 || pin_index(pin) < 0 || gate_ns <= 0) refuse({"count: ", line});
                 probe_index = pin_index(pin);
-                @(posedge refclk);
                 edges = 0;
                 counting = 1'b1;
-                repeat (cycles) @(posedge refclk);
+                #(gate_ns);
                 counting = 1'b0;
                 answer($sformatf("count %0d", edges));
             end else if (command == "quit") begin

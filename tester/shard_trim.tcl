@@ -2,7 +2,9 @@
 #
 # The procedure talks to the tester through one command prefix, called as
 #   {*}$tester refclk HZ | drive PIN VALUE | wait CYCLES | match PIN VALUE CYCLES | strobe PIN
-# and answered as shard_device.sv answers (in CI the tester is that simulation).
+#   | count PIN NS
+# and answered as shard_device.sv answers (in CI the tester is that simulation). `count` is the
+# tester's frequency counter, gated on the tester's own timebase, not on REFCLK.
 
 namespace eval shard_trim {
     variable refclk_hz   50.000e6
@@ -12,6 +14,10 @@ namespace eval shard_trim {
     variable window      64
     # seven counts of 16 + 64 + 4 cycles each, with room for the synchronisers
     variable done_limit  1000
+    # PH0 on the frequency counter: a 2 us gate after 16 REFCLK cycles at the final code
+    variable counter_ns  2000
+    # the count and the counter must agree this well, or the reference is wrong
+    variable agreement   0.01
 }
 
 # The frequency a count stands for, at the REFCLK that was applied.
@@ -21,16 +27,18 @@ proc shard_trim::count_frequency {count refclk_hz} {
     return [expr {double($count) * $prescale * $refclk_hz / $window}]
 }
 
-# One trim. Returns a dict: status (accepted or refused), reason, code, count, freq_hz, refclk_hz,
-# cycles (REFCLK cycles to TRIM_DONE).
+# One trim. Returns a dict: status (accepted or refused), reason, code, count, freq_hz (from the
+# count), ph0_hz (from the frequency counter), refclk_hz, cycles (REFCLK cycles to TRIM_DONE).
 proc shard_trim::run {tester {refclk_hz ""}} {
     variable target_hz
     variable tolerance
     variable done_limit
+    variable counter_ns
+    variable agreement
     if {$refclk_hz eq ""} {
         set refclk_hz $shard_trim::refclk_hz
     }
-    set result [dict create status refused reason "" code "" count "" freq_hz "" \
+    set result [dict create status refused reason "" code "" count "" freq_hz "" ph0_hz "" \
                     refclk_hz $refclk_hz cycles ""]
     puts stderr [format "shard_trim: REFCLK %.6f MHz" [expr {$refclk_hz * 1e-6}]]
 
@@ -55,7 +63,16 @@ proc shard_trim::run {tester {refclk_hz ""}} {
 
     set code [strobe $tester trim_code]
     set count [strobe $tester trim_count]
+
+    # PH0 at the code found, on the tester's own timebase, while the logic holds the code
+    expect_ok [{*}$tester wait 16]
+    set answer [{*}$tester count ph0 $counter_ns]
+    if {![regexp {^count (\d+)$} $answer -> edges]} {
+        error "shard_trim: unexpected answer to count: $answer"
+    }
+    set ph0 [expr {$edges / ($counter_ns * 1e-9)}]
     expect_ok [{*}$tester drive trim_en 0]
+    dict set result ph0_hz $ph0
     if {$code eq "x" || $count eq "x"} {
         dict set result reason "TRIM_CODE or TRIM_COUNT unknown after TRIM_DONE"
         return $result
@@ -65,12 +82,19 @@ proc shard_trim::run {tester {refclk_hz ""}} {
     dict set result count $count
     dict set result freq_hz $freq
 
-    # A code at an end of the range is where a wrong REFCLK or a corner the range can't reach
-    # lands, so the count at the code must itself be within the tolerance.
+    # A code at an end of the range is where a corner the range can't reach lands, so the count
+    # at the code must itself be within the tolerance. A wrong REFCLK scales every count and can
+    # still end on a count near the target, so PH0 must also agree with the count.
     set error [expr {($freq - $target_hz) / $target_hz}]
     if {abs($error) > $tolerance} {
         dict set result reason [format "count %d at code %d is %.4f GHz, %+.2f%% from the target" \
                                     $count $code [expr {$freq * 1e-9}] [expr {100 * $error}]]
+        return $result
+    }
+    if {abs($ph0 - $freq) > $agreement * $ph0} {
+        dict set result reason [format "PH0 runs at %.4f GHz where the count gives %.4f GHz:\
+                                        REFCLK is not %.6f MHz" [expr {$ph0 * 1e-9}] \
+                                    [expr {$freq * 1e-9}] [expr {$refclk_hz * 1e-6}]]
         return $result
     }
     dict set result status accepted

@@ -283,15 +283,40 @@ Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
    regloop --corner C --at code=0,31` at all five corners: worst 81.18 deg running, 82.26 deg at
    the reset current, both ss_cold, code 0; ff_cold, code 0 gives 82.55 and 83.02 deg).
 
-## Trim bench (benches/trim.py, trim_run.sp)
+## Trim: logic, model, tester and trim bench
 
-1. The trim bench's first form takes the frequency over 30-50 ns after the release from the
-   reset operating point, but the rail is still recovering from the release then: in the
-   sign-off run of commit 0513020, VRING at ss_cold, code 31 averaged 0.912 V over 2-12 ns and
-   0.901 V over 42-52 ns (0.898 V settled in the lock bench, 167 ns), and PH0's frequency fell
-   from 2.057 to 1.963 GHz over the same windows. Its 1.969 GHz at ss_cold, code 31 is therefore
-   1.5% above the lock bench's 1.939 GHz. Not fixed yet: the trim search of the model-and-logic
-   part waits 320 ns after each code step (doc/trim.md), and its bench must take the same wait.
+1. The trim bench's first form (a search on transistor runs) took the frequency over 30-50 ns
+   after the release from the reset operating point, while the rail was still recovering from
+   the release: at ss_cold, code 31, VRING averaged 0.912 V over 2-12 ns and 0.901 V over
+   42-52 ns (0.898 V settled in the lock bench), so it read 1.969 GHz against 1.939 GHz settled.
+   Fix: the search now runs on the model, and the one transistor run at the code found goes to
+   162 ns and measures over its last 30 ns. The bench fails when the rail still moves more than
+   LSB/4 (1.6 mV) between the last two 30 ns windows; it moved -0.19 mV at tt, code 18
+   (`signoff sim signoff/shard.toml trim --corner tt`), and at ss_cold, code 31, VRING read
+   0.8976 V, the lock bench's settled value.
+2. The model stepped its phases in `#` delays at the 1 ps precision of the logic's timescale, so
+   every tenth of a period (51 ps at 1.95 GHz) was rounded and PH0 counted 0.45% fast (7843
+   against 7808 edges over 4 us at code 16). Fix: the model and the simulated device use a 1 fs
+   precision; the count then agrees with the model's own frequency to one edge.
+3. The model read its code while the logic was still in reset, an unknown index, and stopped with
+   f = 0. Fix: the model waits for a known code before it starts, and stops with an error if the
+   code becomes unknown later.
+4. Icarus 13 compares a `case` on a string variable wrongly (an operand width error at run time),
+   so the simulated device's command decoder is an if-else chain.
+5. The regulator's DC sweep at VDD = 1.32 V found a second solution at VRING = -12.9 V: the ring's
+   load, linear in VRING beyond its table, sourced current below 0 V. Fix: the load is never
+   negative and goes to zero at 0 V (trim_reg.sp).
+6. ngspice keeps a `let` vector with the plot that was current when it was made, so the supply's
+   ends read after a new DC sweep were missing. Fix: they are kept as `set` strings and the sweeps
+   are read by plot name (dc2, dc3).
+7. Messages on ngspice's standard error ran into the echoed lines of the same log ("vring 17
+   0.809385Note: ..."), and the bench found 31 codes of 32. Fix: standard error goes to its own
+   file, which is still searched for errors.
+8. doc/trim.md first refused codes 0 and 31 outright. At ss_hot the search ends at code 31 with
+   the ring at 1.977 GHz, which is within the specification's 3%, so that rule would refuse good
+   parts. The tester now converts TRIM_COUNT at its own REFCLK and refuses a count more than 3%
+   from 2.000 GHz. A 25 MHz REFCLK still ends at code 0 with twice the count and is refused; so
+   is ss_cold, where code 31 counts 618 (1.931 GHz on the model, 1.939 GHz on transistors).
 
 ## Corner crossings
 

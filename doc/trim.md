@@ -53,16 +53,20 @@ TRIM_DONE; raising it again starts a new one.
 
 tester/shard_trim.tcl holds the procedure. It states the REFCLK it applies, resets the logic,
 raises TRIM_EN and waits for TRIM_DONE for at most 1000 REFCLK cycles. It then reads TRIM_CODE and
-TRIM_COUNT, drops TRIM_EN and converts the count to a frequency at its own REFCLK:
-f = count x 4 x f_REFCLK / 64. A part whose count at the reported code is more than 3% from
-2.000 GHz is refused, and so is a part that gives no TRIM_DONE or an unknown output. Otherwise the
-code becomes the CODE pin setting.
+TRIM_COUNT, and while the logic still holds the code it counts PH0 for 2 us on the tester's own
+frequency counter, whose timebase is not REFCLK. It drops TRIM_EN and converts the count to a
+frequency at its own REFCLK: f = count x 4 x f_REFCLK / 64. A part is refused when that frequency
+is more than 3% from 2.000 GHz, when PH0 disagrees with it by more than 1%, or when it gives no
+TRIM_DONE or an unknown output. Otherwise the code becomes the CODE pin setting.
 
-The check on the count, not only on the code, is what catches a wrong reference. At 25 MHz every
-count is twice the target's scale, the search ends at code 0, and the count there stands for
-about 2.5 GHz at the stated 50 MHz, so the part is refused. A code at an end of the range is
-accepted only when its own count is within the 3%. At ss_hot, for example, code 31 runs at
-1.977 GHz, which is within the tolerance, while at ss_cold it runs at 1.939 GHz, which is not.
+The two checks cover the two ways a trim goes wrong. A corner the range can't reach ends at code 0
+or 31 with a count outside the 3%: at ss_hot code 31 runs at 1.977 GHz, which is within the
+tolerance, while at ss_cold it runs at 1.939 GHz, which is not. A wrong reference scales every
+count. At 25 MHz the search aims at 1.000 GHz, so at tt and at the fast corners it ends at code 0,
+whose count stands for 2.3-3.8 GHz at the stated 50 MHz. At the slow corners the range reaches
+1.000 GHz, and the search ends on a mid-range code (ss_hot code 3, ss_cold code 8 on the model)
+whose count looks right. There only the frequency counter shows that PH0 runs at half the
+frequency the count claims.
 
 ## Model and trim bench
 
