@@ -209,11 +209,11 @@ set folder [file join $base macro]
 write_deck trim_run.sp $folder [list code $code]
 set figures {}
 foreach line [ngspice $folder] {
-    if {[regexp {^(freq_hz|freq5_hz|vring_v|drift_mv|power_w) (\S+)$} $line -> name value]} {
+    if {[regexp {^(freq_hz|freq5_hz|vring_v|drift_mv|power_w|ph_\w+) (\S+)$} $line -> name value]} {
         dict set figures $name [number $value $name]
     }
 }
-foreach name {freq_hz freq5_hz vring_v drift_mv power_w} {
+foreach name {freq_hz freq5_hz vring_v drift_mv power_w ph_low_v ph_high_v ph_rise_s ph_fall_s} {
     if {![dict exists $figures $name]} {
         fail "macro: no $name"
     }
@@ -221,6 +221,11 @@ foreach name {freq_hz freq5_hz vring_v drift_mv power_w} {
 set freq [dict get $figures freq_hz]
 if {abs([dict get $figures freq5_hz] - $freq) > 1e-3 * $freq} {
     fail "macro: PH0 and PH5 disagree ($freq, [dict get $figures freq5_hz] Hz)"
+}
+foreach name {ph_rise_s ph_fall_s} {
+    if {[dict get $figures $name] <= 0 || [dict get $figures $name] > 0.25 / $freq} {
+        fail "macro: PH0's $name is [dict get $figures $name] s"
+    }
 }
 # the rail must have settled to a quarter LSB over the window
 if {abs([dict get $figures drift_mv]) > 1.6} {
@@ -242,6 +247,10 @@ lappend out [list model_freq_ghz [expr {$model_hz * 1e-9}] %.6f]
 lappend out [list model_err_pct [expr {100.0 * abs($model_hz - $freq) / $freq}] %.4f]
 lappend out [list power_mw [expr {[dict get $figures power_w] * 1e3}] %.4f]
 lappend out [list vring_v [dict get $figures vring_v] %.5f]
+lappend out [list ph_low_mv [expr {1000 * [dict get $figures ph_low_v]}] %.2f]
+lappend out [list ph_high_v [dict get $figures ph_high_v] %.5f]
+lappend out [list ph_rise_ps [expr {1e12 * [dict get $figures ph_rise_s]}] %.2f]
+lappend out [list ph_fall_ps [expr {1e12 * [dict get $figures ph_fall_s]}] %.2f]
 lappend out [list model_tau_ns $tau_ns %.3f]
 lappend out [list model_line_mv_per_v [expr {1000 * $line_sensitivity}] %.4f]
 foreach figure $out {

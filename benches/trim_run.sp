@@ -1,8 +1,10 @@
 * trim_run: the SHARD macro at the code that the trim found, trim off, from its reset operating point
 * RST is released at 2 ns and the run goes on until the rail has recovered from the release (about
 * 130 ns at the slow corners). Over the last 30 ns: PH0's frequency (checked against PH5), the mean
-* rail and the supply power; the rail's mean over the 30 ns before that gives its drift.
-* Echoes "freq_hz F", "freq5_hz F", "vring_v V", "drift_mv D", "power_w P".
+* rail and the supply power; the rail's mean over the 30 ns before that gives its drift; PH0's swing
+* and its 20-80% edges (last full cycle) into the 20 fF pin load.
+* Echoes "freq_hz F", "freq5_hz F", "vring_v V", "drift_mv D", "power_w P", "ph_low_v V",
+* "ph_high_v V", "ph_rise_s T", "ph_fall_s T".
 .include ../spice/shard_top.sp
 
 .param code=16
@@ -49,12 +51,32 @@ if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
   let power_w = -1
   meas tran power_w avg pw from=$&ta to=$&tb
   let drift_mv = 1000*(vrm - vrp)
+  let ph_low_v = -1
+  let ph_high_v = -1
+  meas tran ph_low_v min v(ph0) from=$&ta to=$&tb
+  meas tran ph_high_v max v(ph0) from=$&ta to=$&tb
+  let v20 = 0.2*vrm
+  let v80 = 0.8*vrm
+  let r20 = -1
+  let r80 = -1
+  let f80 = -1
+  let f20 = -1
+  meas tran r20 when v(ph0)=$&v20 rise=LAST
+  meas tran r80 when v(ph0)=$&v80 rise=LAST
+  meas tran f80 when v(ph0)=$&v80 fall=LAST
+  meas tran f20 when v(ph0)=$&v20 fall=LAST
+  let ph_rise_s = r80 - r20
+  let ph_fall_s = f20 - f80
   echo "cycles $&n0 $&n5"
   echo "freq_hz $&freq_hz"
   echo "freq5_hz $&freq5_hz"
   echo "vring_v $&vrm"
   echo "drift_mv $&drift_mv"
   echo "power_w $&power_w"
+  echo "ph_low_v $&ph_low_v"
+  echo "ph_high_v $&ph_high_v"
+  echo "ph_rise_s $&ph_rise_s"
+  echo "ph_fall_s $&ph_fall_s"
 else
   echo "ERROR: no PH0 and PH5 cycles over the last 30 ns"
 end
