@@ -59,21 +59,28 @@ module shard_trim #(
     logic                  gate;
     logic                  gate_meta, gate_sync, gate_last;
     logic [COUNT_BITS-1:0] count;
+    logic                  count_full;
 
+    // The limit is a flag registered one count early: a 12-bit compare in series with the
+    // increment missed setup at the slow corner.
     always_ff @(posedge trim_clk or posedge rst) begin
         if (rst) begin
-            gate_meta <= 1'b0;
-            gate_sync <= 1'b0;
-            gate_last <= 1'b0;
-            count     <= '0;
+            gate_meta  <= 1'b0;
+            gate_sync  <= 1'b0;
+            gate_last  <= 1'b0;
+            count      <= '0;
+            count_full <= 1'b0;
         end else begin
             gate_meta <= gate;
             gate_sync <= gate_meta;
             gate_last <= gate_sync;
-            if (gate_sync && !gate_last)
-                count <= COUNT_BITS'(1);
-            else if (gate_sync && count != COUNT_MAX)
-                count <= count + 1'b1;
+            if (gate_sync && !gate_last) begin
+                count      <= COUNT_BITS'(1);
+                count_full <= 1'b0;
+            end else if (gate_sync && !count_full) begin
+                count      <= count + 1'b1;
+                count_full <= (count == COUNT_MAX - 1'b1);
+            end
         end
     end
 
