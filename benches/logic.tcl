@@ -74,22 +74,24 @@ foreach {name path} $cases {
     incr failures [figure $log failures]
 }
 
-# tester procedure on the logic and the model: a trim at 50 MHz, which if accepted must have PH0
-# within 3% of 2.000 GHz; a 25 MHz REFCLK stated as such; and a 25 MHz REFCLK that the tester
-# takes for 50 MHz (a wrong crystal). The last two must be refused.
+# tester procedure on the logic and the model. At each parameter file: a trim at 50 MHz, which if
+# accepted must have PH0 within 3% of 2.000 GHz; a 25 MHz REFCLK stated as such; a 25 MHz REFCLK
+# that the tester takes for 50 MHz (a wrong crystal); and a REFCLK 1% low, also taken for 50 MHz.
+# The last three must be refused. A part whose code 31 runs at 1.939 GHz (ss_cold on transistors)
+# must be refused with REFCLK anywhere within its +-100 ppm.
 source [file join $root tester shard_trim.tcl]
 source [file join $root tester shard_device.tcl]
 
-proc wrong_crystal {tester args} {
+proc scaled_reference {factor tester args} {
     if {[lindex $args 0] eq "refclk"} {
-        set args [list refclk [expr {[lindex $args 1] / 2.0}]]
+        set args [list refclk [expr {[lindex $args 1] * $factor}]]
     }
     return [{*}$tester {*}$args]
 }
 
 proc tester_case {vvp log label refclk {adapter ""}} {
     set tester [shard_device::start $vvp $log]
-    set prefix [expr {$adapter eq "" ? $tester : [list $adapter $tester]}]
+    set prefix [expr {$adapter eq "" ? $tester : [concat $adapter [list $tester]]}]
     if {[catch {shard_trim::run $prefix $refclk} result]} {
         fail "tester $label: $result"
     }
@@ -100,12 +102,30 @@ proc tester_case {vvp log label refclk {adapter ""}} {
     return $result
 }
 
-foreach {name path} $cases {
+proc expect_refused {result label} {
+    if {[dict get $result status] ne "refused"} {
+        puts stderr "FAIL tester $label: accepted code [dict get $result code]"
+        return 1
+    }
+    return 0
+}
+
+set tester_cases $cases
+lappend tester_cases ss_cold_1g939 tests/cases/model_ss_cold_1g939.params
+foreach {name path} $tester_cases {
     set params [file join $root $path]
     if {[catch {shard_device::build $params [file join $dir tester_$name]} vvp]} {
         fail "tester $name: $vvp"
     }
     set log [file join $dir tester_$name device.log]
+
+    if {$name eq "ss_cold_1g939"} {
+        foreach refclk {50.000e6 50.0025e6 50.005e6 49.9975e6 49.995e6} {
+            set label [format "%s REFCLK %.4f MHz" $name [expr {$refclk * 1e-6}]]
+            incr failures [expect_refused [tester_case $vvp $log $label $refclk] $label]
+        }
+        continue
+    }
 
     set result [tester_case $vvp $log "$name 50 MHz" 50e6]
     set ph0 [dict get $result ph0_hz]
@@ -113,13 +133,10 @@ foreach {name path} $cases {
         puts stderr "FAIL tester $name 50 MHz: accepted with PH0 at $ph0 Hz"
         incr failures
     }
-    foreach {label adapter} {"25 MHz" "" "wrong crystal" wrong_crystal} {
-        set refclk [expr {$adapter eq "" ? 25e6 : 50e6}]
-        set result [tester_case $vvp $log "$name $label" $refclk $adapter]
-        if {[dict get $result status] ne "refused"} {
-            puts stderr "FAIL tester $name $label: accepted code [dict get $result code]"
-            incr failures
-        }
+    incr failures [expect_refused [tester_case $vvp $log "$name 25 MHz" 25e6] "$name 25 MHz"]
+    foreach {label factor} {"wrong crystal" 0.5 "REFCLK 1% low" 0.99} {
+        set result [tester_case $vvp $log "$name $label" 50e6 [list scaled_reference $factor]]
+        incr failures [expect_refused $result "$name $label"]
     }
 }
 

@@ -43,8 +43,12 @@ proc write_deck {template folder params} {
     set rest [join [lrange [split $text \n] 1 end] \n]
     set head ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     foreach {name value} $params {
-        # the bench's own default is replaced, so the value can't be read twice
+        # The bench's own default goes, and the name must then stand nowhere else: ngspice takes
+        # the last definition, which would be a default left on a shared line.
         regsub -all -line "^\\.param $name=\\S+\$" $rest "" rest
+        if {[regexp -line -nocase "^\\.param\\M.*\\m$name\\s*=" $rest]} {
+            fail "$template: .param $name is defined on a line with other names"
+        }
         append head ".param $name=$value\n"
     }
     file mkdir $folder
@@ -104,12 +108,12 @@ set folder [file join $base ring]
 write_deck trim_ring.sp $folder {}
 set ring {}
 foreach line [ngspice $folder] {
-    if {[regexp {^ring (\S+) (\S+) (\S+) (\S+)$} $line -> rail f0 f5 current]} {
-        foreach value [list $rail $f0 $f5 $current] {
+    if {[regexp {^ring (\S+) (\S+) (\S+) (\S+)$} $line -> rail f0 f1 current]} {
+        foreach value [list $rail $f0 $f1 $current] {
             number $value "ring line '$line'"
         }
-        if {abs($f5 - $f0) > 1e-3 * $f0} {
-            fail "rail $rail: PH0 at $f0 Hz and PH5 at $f5 Hz: the ring is not locked"
+        if {abs($f1 - $f0) > 1e-3 * $f0} {
+            fail "rail $rail: PH0 at $f0 Hz and PH1 at $f1 Hz: a stage is not running"
         }
         lappend ring [list $rail $f0 $current]
     }
@@ -119,10 +123,13 @@ if {[llength $ring] != [llength $rails]} {
     fail "ring: [llength $ring] rails measured, not [llength $rails]"
 }
 
-# the ten offsets from the run at 0.80 V
+# the ten offsets from the run at 0.80 V, which must have locked
 if {[catch {exec python3 -m measure mc --raw [file join $folder trim_ring.raw] --tstop 145n \
                 2>@ stderr} output]} {
     fail "ring phase offsets: $output"
+}
+if {![regexp -line {^locked = 1$} $output]} {
+    fail "ring: the run at 0.80 V did not lock"
 }
 set offsets {}
 for {set k 0} {$k < 10} {incr k} {
@@ -209,18 +216,18 @@ set folder [file join $base macro]
 write_deck trim_run.sp $folder [list code $code]
 set figures {}
 foreach line [ngspice $folder] {
-    if {[regexp {^(freq_hz|freq5_hz|vring_v|drift_mv|power_w|ph_\w+) (\S+)$} $line -> name value]} {
+    if {[regexp {^(freq_hz|freq1_hz|vring_v|drift_mv|power_w|ph_\w+) (\S+)$} $line -> name value]} {
         dict set figures $name [number $value $name]
     }
 }
-foreach name {freq_hz freq5_hz vring_v drift_mv power_w ph_low_v ph_high_v ph_rise_s ph_fall_s} {
+foreach name {freq_hz freq1_hz vring_v drift_mv power_w ph_low_v ph_high_v ph_rise_s ph_fall_s} {
     if {![dict exists $figures $name]} {
         fail "macro: no $name"
     }
 }
 set freq [dict get $figures freq_hz]
-if {abs([dict get $figures freq5_hz] - $freq) > 1e-3 * $freq} {
-    fail "macro: PH0 and PH5 disagree ($freq, [dict get $figures freq5_hz] Hz)"
+if {abs([dict get $figures freq1_hz] - $freq) > 1e-3 * $freq} {
+    fail "macro: PH0 and PH1 disagree ($freq, [dict get $figures freq1_hz] Hz)"
 }
 foreach name {ph_rise_s ph_fall_s} {
     if {[dict get $figures $name] <= 0 || [dict get $figures $name] > 0.25 / $freq} {

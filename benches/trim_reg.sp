@@ -5,8 +5,16 @@
 *    "vring CODE V" at the corner's VDD and "line DV_DVDD" (mean over the codes).
 * 2. A code step 8 -> 24 at tstep (the search's first step is half the range): echoes "tau_ns T",
 *    the time from the code edge to 63.2% of the rail's move.
-.param rv1=0.70 rv2=0.75 rv3=0.80 rv4=0.85 rv5=0.90
-.param ri1=1m ri2=1.5m ri3=2m ri4=2.5m ri5=3m
+.param rv1=0.70
+.param rv2=0.75
+.param rv3=0.80
+.param rv4=0.85
+.param rv5=0.90
+.param ri1=1m
+.param ri2=1.5m
+.param ri3=2m
+.param ri4=2.5m
+.param ri5=3m
 .param tstep=20n
 .param codeon=0
 

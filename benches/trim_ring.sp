@@ -1,8 +1,8 @@
 * trim_ring: the extracted core on a bench rail at five rails across the trim range, for the model
 * Each rail is a run from the reset operating point, RST released at trel. f is PH0's over 20 cycles
-* from 20 ns (checked against PH5), the current is the rail source's over the same cycles. The run
+* from 20 ns (checked against PH1, a tap of another stage), the current is the rail source's over the same cycles. The run
 * at 0.80 V goes on to 145 ns and is written for the ten phase offsets (measure/, as the mc bench).
-* Echoes one line a rail: "ring VRAIL F_HZ I_A".
+* Echoes one line a rail: "ring VRAIL F_HZ F1_HZ I_A".
 .param vr=0.80
 .param trel=2n
 
@@ -46,17 +46,17 @@ foreach rail 0.70 0.75 0.85 0.90 0.80
   let td = -1
   meas tran ta when v(ph0)=$&vh rise=1 td=20n
   meas tran tb when v(ph0)=$&vh rise=21 td=20n
-  meas tran tc when v(ph5)=$&vh rise=1 td=20n
-  meas tran td when v(ph5)=$&vh rise=21 td=20n
+  meas tran tc when v(ph1)=$&vh rise=1 td=20n
+  meas tran td when v(ph1)=$&vh rise=21 td=20n
   let irail = 0
   if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
     meas tran irail avg i(vring) from=$&ta to=$&tb
     let f0 = 20/(tb - ta)
-    let f5 = 20/(td - tc)
+    let f1 = 20/(td - tc)
     let iring = -irail
-    echo "ring $rail $&f0 $&f5 $&iring"
+    echo "ring $rail $&f0 $&f1 $&iring"
   else
-    echo "ERROR: rail $rail: fewer than 21 PH0 or PH5 cycles after 20 ns"
+    echo "ERROR: rail $rail: fewer than 21 PH0 or PH1 cycles after 20 ns"
   end
 end
 write trim_ring.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)

@@ -1,9 +1,10 @@
 * trim_run: the SHARD macro at the code that the trim found, trim off, from its reset operating point
 * RST is released at 2 ns and the run goes on until the rail has recovered from the release (about
-* 130 ns at the slow corners). Over the last 30 ns: PH0's frequency (checked against PH5), the mean
+* 130 ns at the slow corners). Over the last 30 ns: PH0's frequency (checked against PH1, a tap of
+* another stage, so a stopped or stuck stage shows), the mean
 * rail and the supply power; the rail's mean over the 30 ns before that gives its drift; PH0's swing
-* and its 20-80% edges (last full cycle) into the 20 fF pin load.
-* Echoes "freq_hz F", "freq5_hz F", "vring_v V", "drift_mv D", "power_w P", "ph_low_v V",
+* and its 20-80% edges (the first full cycle of the window) into the 20 fF pin load.
+* Echoes "freq_hz F", "freq1_hz F", "vring_v V", "drift_mv D", "power_w P", "ph_low_v V",
 * "ph_high_v V", "ph_rise_s T", "ph_fall_s T".
 .include ../spice/shard_top.sp
 
@@ -14,7 +15,7 @@
 
 Vtstop ntstop 0 {tstop}
 
-.save v(ph0) v(ph5) v(vring) v(vdd) i(vvdd) v(ntstop)
+.save v(ph0) v(ph1) v(vring) v(vdd) i(vvdd) v(ntstop)
 .tran 10p {tstop}
 
 .control
@@ -39,14 +40,14 @@ meas tran t2 when v(ph0)=$&vh rise=2 td=$&tw
 if (vrm > 0) & (t1 > 0) & (t2 > t1)
   meas tran ta when v(ph0)=$&vh rise=1 td=$&tw
   meas tran tb when v(ph0)=$&vh rise=LAST td=$&tw
-  meas tran tc when v(ph5)=$&vh rise=1 td=$&tw
-  meas tran td when v(ph5)=$&vh rise=LAST td=$&tw
+  meas tran tc when v(ph1)=$&vh rise=1 td=$&tw
+  meas tran td when v(ph1)=$&vh rise=LAST td=$&tw
 end
 if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
   let n0 = floor((tb - ta)/(t2 - t1) + 0.5)
-  let n5 = floor((td - tc)/(t2 - t1) + 0.5)
+  let n1 = floor((td - tc)/(t2 - t1) + 0.5)
   let freq_hz = n0/(tb - ta)
-  let freq5_hz = n5/(td - tc)
+  let freq1_hz = n1/(td - tc)
   let pw = v(vdd)*(-i(vvdd))
   let power_w = -1
   meas tran power_w avg pw from=$&ta to=$&tb
@@ -61,15 +62,17 @@ if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
   let r80 = -1
   let f80 = -1
   let f20 = -1
-  meas tran r20 when v(ph0)=$&v20 rise=LAST
-  meas tran r80 when v(ph0)=$&v80 rise=LAST
-  meas tran f80 when v(ph0)=$&v80 fall=LAST
-  meas tran f20 when v(ph0)=$&v20 fall=LAST
+* a quarter period after a rising crossing PH0 is high: the next fall, then the rise after it
+  let th = ta + 0.25*(t2 - t1)
+  meas tran f80 when v(ph0)=$&v80 fall=1 td=$&th
+  meas tran f20 when v(ph0)=$&v20 fall=1 td=$&th
+  meas tran r20 when v(ph0)=$&v20 rise=1 td=$&f20
+  meas tran r80 when v(ph0)=$&v80 rise=1 td=$&f20
   let ph_rise_s = r80 - r20
   let ph_fall_s = f20 - f80
-  echo "cycles $&n0 $&n5"
+  echo "cycles $&n0 $&n1"
   echo "freq_hz $&freq_hz"
-  echo "freq5_hz $&freq5_hz"
+  echo "freq1_hz $&freq1_hz"
   echo "vring_v $&vrm"
   echo "drift_mv $&drift_mv"
   echo "power_w $&power_w"
@@ -78,7 +81,7 @@ if (ta > 0) & (tb > ta) & (tc > 0) & (td > tc)
   echo "ph_rise_s $&ph_rise_s"
   echo "ph_fall_s $&ph_fall_s"
 else
-  echo "ERROR: no PH0 and PH5 cycles over the last 30 ns"
+  echo "ERROR: no PH0 and PH1 cycles over the last 30 ns"
 end
 .endc
 .end

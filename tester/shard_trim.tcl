@@ -16,8 +16,9 @@ namespace eval shard_trim {
     variable done_limit  1000
     # PH0 on the frequency counter: a 2 us gate after 16 REFCLK cycles at the final code
     variable counter_ns  2000
-    # the count and the counter must agree this well, or the reference is wrong
-    variable agreement   0.01
+    # The count and the counter must agree this well, or the reference is wrong: one count is
+    # 0.156%, REFCLK's tolerance 0.01% and the counter's resolution 0.025%.
+    variable agreement   0.0025
 }
 
 # The frequency a count stands for, at the REFCLK that was applied.
@@ -82,13 +83,21 @@ proc shard_trim::run {tester {refclk_hz ""}} {
     dict set result count $count
     dict set result freq_hz $freq
 
-    # A code at an end of the range is where a corner the range can't reach lands, so the count
-    # at the code must itself be within the tolerance. A wrong REFCLK scales every count and can
-    # still end on a count near the target, so PH0 must also agree with the count.
+    # A code at an end of the range is where a corner the range can't reach lands, and a wrong
+    # REFCLK scales every count and can still end on a count near the target. PH0 on the
+    # tester's own timebase is the judge, with the limit moved in by the counter's resolution;
+    # the count must agree with it.
     set error [expr {($freq - $target_hz) / $target_hz}]
     if {abs($error) > $tolerance} {
         dict set result reason [format "count %d at code %d is %.4f GHz, %+.2f%% from the target" \
                                     $count $code [expr {$freq * 1e-9}] [expr {100 * $error}]]
+        return $result
+    }
+    set resolution [expr {1.0 / ($counter_ns * 1e-9)}]
+    if {abs($ph0 - $target_hz) > $tolerance * $target_hz - $resolution} {
+        dict set result reason [format "PH0 runs at %.4f GHz, %+.2f%% from the target" \
+                                    [expr {$ph0 * 1e-9}] \
+                                    [expr {100 * ($ph0 - $target_hz) / $target_hz}]]
         return $result
     }
     if {abs($ph0 - $freq) > $agreement * $ph0} {

@@ -55,18 +55,31 @@ tester/shard_trim.tcl holds the procedure. It states the REFCLK it applies, rese
 raises TRIM_EN and waits for TRIM_DONE for at most 1000 REFCLK cycles. It then reads TRIM_CODE and
 TRIM_COUNT, and while the logic still holds the code it counts PH0 for 2 us on the tester's own
 frequency counter, whose timebase is not REFCLK. It drops TRIM_EN and converts the count to a
-frequency at its own REFCLK: f = count x 4 x f_REFCLK / 64. A part is refused when that frequency
-is more than 3% from 2.000 GHz, when PH0 disagrees with it by more than 1%, or when it gives no
-TRIM_DONE or an unknown output. Otherwise the code becomes the CODE pin setting.
+frequency at its own REFCLK: f = count x 4 x f_REFCLK / 64. The part is accepted, and the code
+becomes the CODE pin setting, only when all of these hold:
 
-The two checks cover the two ways a trim goes wrong. A corner the range can't reach ends at code 0
-or 31 with a count outside the 3%: at ss_hot code 31 runs at 1.977 GHz, which is within the
-tolerance, while at ss_cold it runs at 1.939 GHz, which is not. A wrong reference scales every
-count. At 25 MHz the search aims at 1.000 GHz, so at tt and at the fast corners it ends at code 0,
-whose count stands for 2.3-3.8 GHz at the stated 50 MHz. At the slow corners the range reaches
-1.000 GHz, and the search ends on a mid-range code (ss_hot code 3, ss_cold code 8 on the model)
-whose count looks right. There only the frequency counter shows that PH0 runs at half the
-frequency the count claims.
+| check | limit | reason |
+|---|---|---|
+| TRIM_DONE | within 1000 REFCLK cycles, outputs known | a search takes 424-508 cycles |
+| count's frequency | within 3% of 2.000 GHz | |
+| PH0 on the frequency counter | within 3% of 2.000 GHz less the counter's resolution (1.9405-2.0595 GHz) | the counter is the judge, since a count is only good to one count (0.156%) |
+| count against PH0 | within 0.25% | one count, REFCLK's tolerance and the counter's resolution; a REFCLK 1% off fails it |
+
+The checks cover the two ways a trim goes wrong. A corner the range can't reach ends at code 0
+or 31: at ss_hot code 31 runs at 1.977 GHz, which is within the tolerance, while at ss_cold it
+runs at 1.939 GHz, which is not. That part counts 620 or 621 depending on where REFCLK sits in its
+tolerance, and a count of 621 would pass the 3% on its own (1.9406 GHz), so the frequency counter
+decides. A wrong reference scales every count. At 25 MHz the search aims at 1.000 GHz, so at tt
+and at the fast corners it ends at code 0. At the slow corners the range reaches 1.000 GHz, and
+the search ends on a mid-range code (code 3 at ss_hot, code 9 at ss_cold) whose count looks right
+at the stated 50 MHz. There the frequency counter shows PH0 at half the target.
+
+The trim holds at the temperature it was made at. The ring's frequency at a fixed code moves by
+about 10% between -20 and 85 C (the model at the fast corners: ff_hot's code 2 gives 1.81 GHz at
+ff_cold, and ff_cold's code 6 gives 2.19 GHz at ff_hot), so no single code is within 3% at both
+ends. The search logic is on chip, so a system that must hold 3% over temperature runs the trim
+in the system, at power-up or when its temperature has moved, with a 50 MHz reference on the
+board.
 
 ## Model and trim bench
 
