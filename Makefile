@@ -7,6 +7,7 @@
 #   make layout     the core's GDS (build/layout/shard_core.gds) from layout/shard_core.tcl
 #   make layout-png the picture doc/shard_core-layout.png
 #   make plots      doc/sep-curve.png from a sep run at typical; installs matplotlib for it
+#   make datasheet-plots  the datasheet's curves from the demo run and make model-records' runs
 #   make crossings  each block's shortest bench once at the corner crossings (outside CI)
 #   make model-records  the trim bench at every corner, its model parameters copied to
 #               tests/cases/model_CORNER.params, then the model's f at 32 codes and its trim at
@@ -24,11 +25,13 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's Python module, for the layout picture
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: demo test pytest signoff sim layout layout-png plots crossings model-records clean
+.PHONY: demo test pytest signoff sim layout layout-png plots datasheet-plots crossings model-records clean
 
 demo: layout
 	@mkdir -p build
-	signoff sim signoff/shard.toml lock --corner tt --at code=16 > build/demo.log
+	@# the sim exits 1 because reach_high is judged at code 16 too; the figures below must be there
+	-signoff sim signoff/shard.toml lock --corner tt --at code=16 > build/demo.log
+	@grep -q "locked=1" build/demo.log || { cat build/demo.log; echo "demo: the macro did not lock" >&2; exit 1; }
 	@tr ',' '\n' < build/demo.log | grep -E "lock_ns|locked|freq_ghz|vring_v|phase_err_t[0-9]_deg|phase_err_max_deg" \
 	  | sed 's/^ *//; s/ and [0-9]* more$$//' || { cat build/demo.log; exit 1; }
 
@@ -64,6 +67,11 @@ plots:
 	rm -rf build/signoff/shard.sim.sep
 	signoff sim signoff/shard.toml sep --corner tt
 	$(PYTHON) scripts/plot_sep.py
+
+# after `make demo` and `make model-records`; SOURCE names the commit of those runs
+datasheet-plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check "matplotlib>=3.8"
+	$(PYTHON) scripts/plot_datasheet.py --source "$(SOURCE)"
 
 # one-off, outside CI: the DAC, regulator, core and macro benches at the crossings of the ranges;
 # the regulator at the end of the trim range that binds there (slow: code 31, fast: code 0), the

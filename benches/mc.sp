@@ -26,6 +26,8 @@ Vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 Rrst rsts rst 1k
 
 Xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rst vring 0 shard_core
+* The trim clock's input buffers (shard_phload, 1.1 fF of gate a pin, trim off) are left out: their
+* 80 devices would add half again to every run for a load 5% of the pin's, the same on every tap.
 .include ph_loads.sp
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)

@@ -61,8 +61,14 @@ Rm1 m1s cm1 1k
 Rm2 m2s cm2 1k
 Rm3 m3s cm3 1k
 Rm4 m4s cm4 1k
-Xdut vddm 0 vref ibiasm rst cm0 cm1 cm2 cm3 cm4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring
+Xdut vddm 0 vref ibiasm rst cm0 cm1 cm2 cm3 cm4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring trim_en trim_clk
 + shard_top
+* trim_en: VDD-level logic, tied low (trim off) through 1 kOhm
+Vten tens 0 0
+Rten tens trim_en 1k
+* trim_clk: the trim counter's first flip-flop (toggling) and 5 fF of wire
+XFtc tcq tcqn trim_clk tcqn vddm vddm 0 sg13g2_dfrbp_1
+Ctcw trim_clk 0 5f
 .include ph_loads.sp
 
 * parts 2 and 3: DAC and regulator on their own supply (0.5 Ohm), code pins step ca -> cb at tstep

@@ -33,7 +33,14 @@ Rc2 c2s c2 1k
 Rc3 c3s c3 1k
 Rc4 c4s c4 1k
 
-Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring shard_top
+Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vring trim_en trim_clk
++ shard_top
+* trim_en: VDD-level logic, tied low (trim off) through 1 kOhm
+Vten tens 0 0
+Rten tens trim_en 1k
+* trim_clk: the trim counter's first flip-flop (toggling) and 5 fF of wire
+XFtc tcq tcqn trim_clk tcqn vdd vdd 0 sg13g2_dfrbp_1
+Ctcw trim_clk 0 5f
 
 .include ph_loads.sp
 

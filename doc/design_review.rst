@@ -2,8 +2,8 @@ SHARD design review
 ===================
 
 The findings of the design reviews and the test or run in this project that covers each fix. R1
-to R13 were found on the architecture before any circuit existed, S1 on the trim rules, and F1 to
-F7 on the first cut. "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
+to R13 were found on the architecture before any circuit existed, S1 on the trim rules, F1 to
+F7 on the first cut, and T1 to T5 on the trim part as built (logic, model, tester, trim bench). "CI run" is ``signoff run`` on signoff/shard.toml and signoff/shard_core.toml as
 ``.ci/run`` makes it. Figures are from the CI run of commit 3e799ec (2026-12-22, a clean clone),
 and from the extracted core unless marked schematic.
 
@@ -74,7 +74,9 @@ and from the extracted core unless marked schematic.
      - The trim counter's first flip-flop cannot toggle at the frequencies the search visits.
      - major
      - A transistor divide-by-2 as the counter's first stage.
-     - Not built yet (shard_div2 in signoff/pending).
+     - Two shard_div2 in cascade divide by 4 on transistors, then shard_ls to VDD; the logic's
+       counter runs at f/4 (flow rows at the slow and fast Liberty, with the ring at code 31 plus
+       10%).
    * - R10
      - With a pure current-sink load the regulator had 25-40 deg of phase margin.
      - critical
@@ -101,10 +103,12 @@ and from the extracted core unless marked schematic.
      - The trim rules gave no REFCLK frequency, count window, target or settling wait, and the model
        settled at once, so logic counting before the rail settles would pass its own bench.
      - major
-     - doc/trim.md fixes REFCLK 50.000 MHz +-100 ppm, a 64-cycle window, a target of 1280, a
-       16-cycle wait after each code step, a wrong-REFCLK bench case, the tester's refusal of codes 0
-       and 31, and a model with the rail's settling.
-     - Not built yet (trim_refclk_rule in signoff/pending).
+     - doc/trim.md fixes REFCLK 50.000 MHz +-100 ppm, a 64-cycle window, a target count (640
+       with the divide-by-4 prescaler), a 16-cycle wait after each code step, wrong-REFCLK cases,
+       and a model with the rail's settling.
+     - benches/logic.tcl: the search at every corner's model at 50 MHz and +-100 ppm, a 25 MHz
+       case, a model whose rail settles in 60 ns that fails without the wait (80 failed checks on
+       a copy with the wait removed, outside CI); the tester cases below.
    * - F1
      - The first ring was about 30% too slow: 2.000 GHz at typical needed code 28, and ss_hot and
        ss_cold never reached it (1.678 and 1.594 GHz at code 31).
@@ -151,6 +155,51 @@ and from the extracted core unless marked schematic.
    * - F7
      - Scripts are Python where the customer prefers Tcl.
      - minor
-     - New scripts are Tcl (layout, capacitance report, CPU sum); the measurement's port is
-       to come with the trim part.
-     - Not built yet for the measurement and the trim search.
+     - New scripts are Tcl (layout, capacitance report, CPU sum, the trim bench and its search,
+       the tester procedure, the logic bench, the flow). The crossing-time measurement stays
+       Python with its tests, and so do the plot scripts (matplotlib).
+     - benches/trim.tcl, benches/logic.tcl, tester/, flow/flow.tcl.
+   * - T1
+     - The tester judged the 3% limit on the count, good to one count, with no guard band: a part
+       at 1.939 GHz (ss_cold, code 31) counts 620 or 621 within REFCLK's tolerance, and 621 reads
+       1.9406 GHz, so it was accepted at three of five REFCLK points. A REFCLK 0.99% low passed the
+       1% agreement between count and PH0.
+     - major
+     - PH0 on the tester's frequency counter (its own timebase, 2 us) is the judge, within
+       1.9405-2.0595 GHz; the count must agree with it within 0.25%.
+     - benches/logic.tcl: a part at 1.939 GHz refused at five REFCLK points within +-100 ppm, and
+       a REFCLK 1% low refused at every corner's model.
+   * - T2
+     - A 25 MHz REFCLK does not end at a range end at the slow corners: the search finds 1.000 GHz
+       mid-range (code 3 at ss_hot, code 9 at ss_cold) with a count that looks right at a stated
+       50 MHz.
+     - major
+     - The frequency counter on PH0 catches it (PH0 at half the target).
+     - benches/logic.tcl: a wrong crystal (25 MHz taken for 50 MHz) refused at every corner's
+       model.
+   * - T3
+     - One trim cannot hold 3% from -20 to 85 C: ff_hot's code 2 runs at 1.79 GHz at ff_cold, and
+       ff_cold's code 6 at 2.17 GHz at ff_hot (model), so no code is within 3% at both ends.
+     - major
+     - Not a circuit fix. The locked freq_trim row judges each corner's own search, which holds.
+       doc/trim.md and the datasheet state that the trim holds at its own temperature and that a
+       system needing 3% over temperature reruns the on-chip trim in the system with a 50 MHz
+       reference. Raised for the specification's owner.
+     - Model records (make model-records, doc/design-notes.md).
+   * - T4
+     - The regulator's run in the trim bench kept its placeholder load currents: its defaults sat
+       on shared .param lines, which the bench's replacement missed, and ngspice takes the last
+       definition. The rail read 0.5-1.4 mV high and the model agreed only because two errors
+       cancelled.
+     - major
+     - One .param a line, and the bench fails when a name it sets appears on any other .param
+       line.
+     - benches/trim.tcl (write_deck); model_err_pct at every corner in the CI run.
+   * - T5
+     - The 20-80% edges were taken with rise=LAST and fall=LAST, which at ss_hot and ff_hot came
+       from different edges (-417 and -430 ps) and stopped the bench; and the PH0 against PH5 check
+       could not fail, since PH5 is PH0's complement on the same stage.
+     - major
+     - Both edges of one cycle inside the window; PH1 (another stage) against PH0, and the 0.80 V
+       ring run must report a lock.
+     - Trim bench at every corner in the CI run (PH0 edges printed).

@@ -13,19 +13,25 @@ device generators. The design basis is "Analog Micropipeline Rings for High Prec
 ```
  VREF 1.0 V --> shard_dac ---vset---> shard_reg ---VRING--+------------------------------+
  CODE[4:0] ---> 39-segment rppd      5T NMOS OTA,          | cap_cmim decap 15 pF (in reg) |
-                string, 5-level      PMOS pass 2500 um,    v                              v
-                PMOS switch tree     Miller cap_cmim   shard_core = shard_ring + 10 x shard_tapbuf
- IBIAS 10 uA -----------------------> (bias)           (5 x shard_stage, 5 x shard_tokrst) --> PH[9:0]
- RST (VDD logic) -------------------------------------> token reset
+   (or the      string, 5-level      PMOS pass 2500 um,    v                              v
+   search's     PMOS switch tree     Miller cap_cmim   shard_core = shard_ring + 10 x shard_tapbuf
+   code)                                               (5 x shard_stage, 5 x shard_tokrst) --> PH[9:0]
+ IBIAS 10 uA -----------------------> (bias)                      |
+ RST (VDD logic) ------------------------------------> token reset |
+                                                                   v
+ trim mode: PH0, PH5 -> 10 x shard_phload -> 2 x shard_div2 (/4, on VRING) -> shard_ls (to VDD)
+            -> trim_clk -> shard_trim (SAR, 64-cycle REFCLK window) <-- REFCLK 50 MHz, TRIM_EN
+            -> TRIM_DONE, TRIM_CODE[4:0], TRIM_COUNT[11:0]; its code drives shard_dac
 
  ring: stage i takes a = q(i-1), ab = qb(i-1) (request) and b = qb(i+1), bb = q(i+1) (acknowledge)
  taps: PH0..PH9 = q0, qb3, q1, qb4, q2, qb0, q3, qb1, q4, qb2 (PHk at 36k degrees), 20 fF each
  reset: (q0..q4) = (1,1,0,0,0), two tokens; RST high from power-up until VRING has settled
 ```
 
-Still to come: the real-number model, the trim logic with its flow, the divide-by-2 and level
-shifter of the trim counter, the Tcl tester procedure and the datasheet. Each is a row of
-`signoff/pending`.
+The trim logic (rtl/shard_trim.sv) goes through the kit's stock OpenROAD flow; a real-number
+model (model/shard_model.sv) takes its parameters from block runs at each corner, and the Tcl
+tester procedure (tester/shard_trim.tcl) trims the part and reports the code for the CODE pins.
+The datasheet is doc/datasheet.md, and the trim rules are in doc/trim.md.
 
 ## Results
 
@@ -101,34 +107,44 @@ the hump is 0 ps.
 
 ## Use
 
-Two commands, from a clone on a machine with ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
-python3 with numpy, and the sign-off command `signoff`:
+Two commands, from a clone on a machine with ngspice, Magic, Icarus Verilog, Tcl, OpenROAD-flow-
+scripts under `$FLOW_HOME` (with its Yosys, OpenROAD and KLayout), the IHP SG13G2 kit under
+`$PDK_ROOT`, python3 with numpy, and the sign-off command `signoff`:
 
     make demo     # the main job: the macro from reset at typical, trim code 16, on the extracted
                   # core; prints lock time, frequency and the ten phase errors
     make test     # the tests: pytest on the measurement code, the core's GDS, then the sign-off
                   # runs of signoff/shard.toml and signoff/shard_core.toml
 
-`.ci/run` installs what the tests use (pytest and numpy from PyPI) and calls `make test`. Other
-targets: `make sim BENCH=lock CORNER=tt AT=code=31` (one bench at one corner while designing),
-`make layout` (build/layout/shard_core.gds, never committed), `make layout-png` (the picture
-above, with KLayout's Python module), `make plots` (doc/sep-curve.png; installs matplotlib) and
-`make crossings` (each block's shortest bench at the corner crossings, outside CI).
+`.ci/run` installs what the tests use (pytest and numpy from PyPI, and Debian's packages for any
+of ngspice, Icarus and Tcl that is missing) and calls `make test`. Other targets: `make sim
+BENCH=lock CORNER=tt AT=code=31` (one bench at one corner while designing), `make layout`
+(build/layout/shard_core.gds, never committed), `make layout-png` (the picture above, with
+KLayout's Python module), `make plots` (the separation curve), `make model-records` (the trim
+bench at every corner, which rewrites the model's parameter files in tests/cases/, then the
+model's f at 32 codes and its trim at every REFCLK case; outside CI), `make datasheet-plots` (the
+datasheet's curves) and `make crossings` (each block's shortest bench at the corner crossings,
+outside CI).
 
 `signoff` is the project's sign-off command and a tool the project needs. Only its last line
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every item that failed is on the pending
 list, `signoff/pending`, which CI prints. signoff/shard_core.toml ends PASS, and signoff/shard.toml
-ends OPEN: reach_high and sep_hump are missed, and the model and trim logic rows are not built.
+ends OPEN: reach_high and sep_hump are missed, and freq_trim is not measured at ss_cold, where the
+tester refuses the part because the range does not reach 2.000 GHz.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_top |
+| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_phload, shard_div2, shard_ls, shard_top |
 | layout/ | shard_core.tcl, the core drawn with the kit's Magic device generators |
-| benches/ | ngspice decks: lock, mc, sep, supply, regloop, regstep, dac, core; trim.py with trim_run.sp and core_caps.tcl (command benches); crossings/ |
+| rtl/ | shard_trim.sv, the trim logic |
+| model/ | shard_model.sv, the real-number model |
+| tester/ | shard_trim.tcl, the tester procedure; shard_device.sv and shard_device.tcl, the logic and the model as the tester sees them in simulation |
+| flow/ | the trim logic on the stock ORFS flow (config.mk, constraint.sdc, flow.tcl) |
+| benches/ | ngspice decks: lock, mc, sep, supply, regloop, regstep, dac, div, core; trim.tcl (with trim_ring.sp, trim_reg.sp, trim_run.sp), logic.tcl (with shard_trim_tb.sv and shard_trim_reset_tb.sv) and core_caps.tcl (command benches); crossings/ |
 | measure/ | the crossing-time measurement: raw files, crossings, lock, phase error, supply, separation curve |
-| tests/ | pytest of measure/ and the capacitance report on synthetic waveforms of known phase (cases in tests/cases/), and the planted faults (tests/faults/) |
+| tests/ | pytest of measure/ and the capacitance report on synthetic waveforms of known phase (cases in tests/cases/, with the model's parameter files), and the planted faults (tests/faults/) |
 | signoff/ | shard.toml (kind models), shard_core.toml (kind analog), the locked limits files, pending |
-| doc/ | design-notes.md, design_review.rst, trim.md, the plots |
-| scripts/ | plot_sep.py, layout_png.py, cpu_sum.tcl |
+| doc/ | datasheet.md, trim.md, design-notes.md, design_review.rst, the plots |
+| scripts/ | plot_sep.py, plot_datasheet.py, layout_png.py, model_records.tcl, cpu_sum.tcl |

@@ -75,8 +75,8 @@ the search ends on a mid-range code (code 3 at ss_hot, code 9 at ss_cold) whose 
 at the stated 50 MHz. There the frequency counter shows PH0 at half the target.
 
 The trim holds at the temperature it was made at. The ring's frequency at a fixed code moves by
-about 10% between -20 and 85 C (the model at the fast corners: ff_hot's code 2 gives 1.81 GHz at
-ff_cold, and ff_cold's code 6 gives 2.19 GHz at ff_hot), so no single code is within 3% at both
+about 10% between -20 and 85 C (the model at the fast corners: ff_hot's code 2 gives 1.79 GHz at
+ff_cold, and ff_cold's code 6 gives 2.17 GHz at ff_hot), so no single code is within 3% at both
 ends. The search logic is on chip, so a system that must hold 3% over temperature runs the trim
 in the system, at power-up or when its temperature has moved, with a 50 MHz reference on the
 board.

@@ -1,0 +1,86 @@
+# SHARD datasheet
+
+SHARD is a hard macro for IHP SG13G2 that delivers ten phases of a 2.000 GHz clock, 36 degrees
+apart. A ring of five differential analog C-elements carries two tokens, and the Charlie effect
+spaces them evenly. The ring runs on a regulated rail (VRING, 0.70-0.90 V) that a 5-bit DAC sets,
+and a production trim on the tester finds the code that puts the ring at 2.000 GHz. The block
+diagram is in the README.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08-1.32 V | macro supply |
+| VREF | input | 1.0 V | DAC reference, about 3 uA |
+| IBIAS | input | 10 uA into the pin | regulator bias |
+| RST | input | VDD logic, high = reset | token reset; hold high from power-up until VRING has settled (1 us) |
+| CODE[4:0] | input | VDD logic | trim code for normal running (CODE[0] is the LSB) |
+| PH0..PH9 | output | 0 to VRING | PHk at 36k degrees, for a 20 fF load each |
+| VRING | output | 0.70-0.90 V | the ring's rail, a test pin |
+| REFCLK | input | VDD logic | trim reference, 50.000 MHz +-100 ppm, trim mode only |
+| TRIM_EN | input | VDD logic | high = trim mode; low in normal running |
+| TRIM_DONE | output | VDD logic | the search has ended |
+| TRIM_CODE[4:0] | output | VDD logic | the code the search found |
+| TRIM_COUNT[11:0] | output | VDD logic | the count of the ring clock / 4 over 64 REFCLK cycles at that code |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| VREF | 1.0 V from a source of 10 Ohm or less |
+| IBIAS | 10 uA |
+| PH load | 20 fF each |
+| REFCLK (trim only) | 50.000 MHz +-100 ppm |
+
+## Normal running
+
+After power-up with RST high, VRING settles within about 120 ns of VDD reaching 90%, and RST may
+then fall. The ring locks within 5 ns of the release (100 ns is the limit) and the ten phases run
+at the frequency the CODE pins set. TRIM_EN stays low, the prescaler and level shifter are held,
+and no logic acts. Each PH pin swings from ground to VRING, with some 30-40 mV of overshoot at
+each rail from the tap buffer's own gate-drain coupling.
+
+## Trim procedure
+
+The trim is made on the tester, once for each part, at the temperature the part will run at
+(doc/trim.md has the logic and the rules):
+
+1. Power up with RST high, apply REFCLK at 50.000 MHz, release RST.
+2. Raise TRIM_EN. The logic steps the DAC through a successive approximation, waiting 16 REFCLK
+   cycles after each step and counting the ring clock / 4 over 64 cycles, and ends with a
+   nearest-code step. TRIM_DONE rises after 424 to 508 REFCLK cycles.
+3. Read TRIM_CODE and TRIM_COUNT, count PH0 on the tester's frequency counter for 2 us, then drop
+   TRIM_EN.
+4. Accept the part when PH0 is within 1.9405-2.0595 GHz and agrees with the count within 0.25%,
+   and write TRIM_CODE to the CODE pins. Otherwise refuse it.
+
+tester/shard_trim.tcl is this procedure. A part trimmed at one temperature drifts by about 10%
+over -20 to 85 C at a fixed code, so a system that needs 3% over temperature runs the on-chip trim
+again in the system, with a 50 MHz reference on the board.
+
+## Trim results
+
+The trim bench at each corner (`make model-records`, commit 2c1f0e4 below; the extracted core
+with the DAC, regulator and prescaler as schematic): the search runs on the model and the logic in
+Icarus through the tester procedure, then the macro runs on transistors at the code found, trim
+off, for 160 ns after reset release.
+
+| corner | code | f, transistors (GHz) | f, model (GHz) | model error | tester | VRING (V) | power (mW) | PH0 rise / fall, 20-80% (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18 | 2.0156 | 2.0048 | 0.54% | accepted | 0.8167 | 3.96 | 84.2 / 72.1 |
+| ss_hot | 31 | 1.9769 | 1.9652 | 0.59% | accepted | 0.8994 | 3.89 | 91.6 / 72.0 |
+| ss_cold | 31 | 1.9387 | 1.9267 | 0.62% | refused (-3.1%) | 0.8976 | 3.71 | 94.8 / 77.0 |
+| ff_hot | 2 | 2.0087 | 1.9988 | 0.49% | accepted | 0.7154 | 3.94 | 75.3 / 70.0 |
+| ff_cold | 6 | 2.0127 | 2.0022 | 0.52% | accepted | 0.7391 | 3.93 | 77.3 / 73.9 |
+
+At ss_cold the range ends 3.1% short of 2.000 GHz, so that part is refused (the reach_high row in
+the README). The model reads 0.5-0.6% low at every corner: its frequency table comes from the
+core on an ideal bench rail, where the ring runs that much slower than on the regulated rail at
+the same mean VRING.
+
+![Frequency against code](freq-code.png)
+
+Frequency against code at every corner: the model from `make model-records` (lines) and the
+transistors at the trimmed code (points; x where the tester refuses the part).
