@@ -15,7 +15,7 @@
 .param code=16
 .param tten=1n
 .param trel=2n
-* The window opens 12 ns after release, after lock (under 5 ns in every lock run). Ten trim_clk
+* The window opens 12 ns after release; the ring locks within 5 ns of it. Ten trim_clk
 * periods and the wait for the first edge take 65 ns at the slowest ring (0.677 GHz, ss_cold,
 * code 0).
 .param tw={trel+12n}

@@ -58,7 +58,7 @@ def freq_code(records, png, source):
     ax.axhspan(1.94, 2.06, color="0.85", zorder=0, label="2.000 GHz +-3%")
     ax.set_xlabel("trim code")
     ax.set_ylabel("ring frequency (GHz)")
-    ax.set_xlim(0, 31)
+    ax.set_xlim(-0.5, 31.8)
     ax.set_title(f"SHARD frequency against code ({source})", fontsize=9)
     ax.grid(True, lw=0.4, alpha=0.6)
     ax.legend(fontsize=7, loc="upper left", ncol=2)

@@ -84,3 +84,44 @@ the same mean VRING.
 
 Frequency against code at every corner: the model from `make model-records` (lines) and the
 transistors at the trimmed code (points; x where the tester refuses the part).
+
+## Trim logic
+
+rtl/shard_trim.sv goes through the kit's stock OpenROAD flow (flow/flow.tcl) and is timed at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time, with a 5%
+derate. trim_clk is constrained at the fastest ring the search reaches at that corner, divided by
+4, plus 10% (1.839 ns slow, 1.063 ns fast), with a 60 ps input slew against the level shifter's
+simulated 19-50 ps (20-80%, div bench); REFCLK at 20 ns less 100 ppm.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 0.060 | 0.327 |
+| hold slack (ns) | 0.287 | 0.122 |
+| minimum pulse-width slack (ns) | 0.671 | 0.443 |
+
+Routing and DRC violations: 0. Figures from `signoff sim signoff/shard.toml flow` on the RTL of
+commit 07a3eee, the same RTL as this revision. The logic's self-checking bench around the model
+(benches/logic.tcl: the search at every corner's model and REFCLK case, the tester's refusals)
+reports 0 failures, and its reset test in Icarus 0 unknown output bits.
+
+## Phases and lock
+
+![Phase errors](phase-errors.png)
+
+Systematic phase error of the ten taps at tt, code 16 (lock bench, extracted core in the macro,
+`make demo`), and the model's offsets, taken from the core alone on a 0.80 V bench rail in the
+trim bench. The largest is 0.30 deg (limit 1.5 deg).
+
+![Lock transient](lock-transient.png)
+
+Reset release at 2 ns and lock at tt, code 16 (`make demo`): the taps start from the reset state
+and are in order and locked 1.33 ns after RST falls.
+
+![Separation curve](sep-curve.png)
+
+A stage's delay against the separation of its inputs (benches/sep.sp, schematic stages, tt): the
+Charlie effect is 18.1 ps, and the curve has no hump beyond its nadir.
+
+![Layout of the core](shard_core-layout.png)
+
+The drawn core, 33.25 x 98.04 um (layout/shard_core.tcl).

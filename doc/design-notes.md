@@ -318,6 +318,53 @@ Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
    from 2.000 GHz. A 25 MHz REFCLK still ends at code 0 with twice the count and is refused; so
    is ss_cold, where code 31 counts 618 (1.931 GHz on the model, 1.939 GHz on transistors).
 
+9. With the ring's real load the model reads 0.5-0.6% low at every corner (trim bench, `make
+   model-records`): the core on the bench rail runs that much slower than in the macro at the
+   same mean VRING. The regulated rail is not a stiff source at the ring's own edges, and the
+   bench's 0.5 Ohm source with 15 pF is. Left as it is: the error is a third of the 1.5% limit
+   and the same sign everywhere.
+10. The PH pins now carry the trim clock's input buffer (shard_phload, about 1.1 fF of gate each,
+    the same on all ten). The trim bench's ring runs carry it too; the mismatch bench (mc.sp) does
+    not, to keep its 60 runs short (the bench's own comment).
+
+## Model records (make model-records)
+
+The trim bench at every corner, then the model's f at the 32 codes (PH0 counted over 4 us after a
+1 us wait) and its trim at each REFCLK case (scripts/model_records.tcl), run on commit 21a3ace.
+The full f-against-code table is printed by the target; doc/freq-code.png plots it.
+
+| corner | f at code 0 / 16 / 31 (GHz, model) | 50.000 MHz | 50.005 MHz | 49.995 MHz | 25 MHz |
+|---|---|---|---|---|---|
+| tt | 1.236 / 1.915 / 2.593 | code 18, count 641, accepted | 18, 642, accepted | 18, 642, accepted | code 0, refused |
+| ss_hot | 0.905 / 1.436 / 1.965 | code 31, count 629, accepted | 31, 629, accepted | 31, 629, accepted | code 3, refused |
+| ss_cold | 0.675 / 1.281 / 1.927 | code 31, count 617, refused (-3.6%) | 31, 616, refused | 31, 616, refused | code 9, refused |
+| ff_hot | 1.913 / 2.610 / 3.280 | code 2, count 640, accepted | 2, 640, accepted | 2, 639, accepted | code 0, refused |
+| ff_cold | 1.689 / 2.545 / 3.391 | code 6, count 640, accepted | 6, 641, accepted | 6, 641, accepted | code 0, refused |
+
+Failures: at ss_cold every trim within REFCLK's tolerance is refused, because code 31 runs 3.6%
+below 2.000 GHz on the model (3.1% on transistors): the reach_high miss. Every 25 MHz case is
+refused, which is the expected outcome.
+
+## Trim logic flow (flow/flow.tcl)
+
+1. OpenSTA leaves out the pulse-width checks of any clock that an exception starts from, so the
+   pulse report came out empty. Fix: the crossing exceptions name register lists, and the script
+   fails unless every register's clock pin shows both its high and its low check.
+2. The ORFS session holds one trim_clk period for both Liberty corners. Fix: the flow repairs at
+   the slow corner's period, which binds because the slow cells take about 2.3 times as long; the
+   timing of the figures loads one corner a session (TRIM_LIBERTY_CORNER).
+3. The platform reads ABC's period from the SDC's `-period` text, which is a computed value here.
+   Fix: ABC_CLOCK_PERIOD_IN_PS in the configuration.
+4. The core's lower-left corner snapped up to a whole row (IFP-0028). Fix: the core starts at
+   18.90 um, five rows of 3.78 um.
+5. The kit's Liberty differs from the flow platform's copy in footprints and pin capacitance.
+   Fix: the configuration names the kit's files.
+6. On a bare block the minimal DRC deck gives 15 markers, all density rules. Fix: the deck runs
+   with its density rules off; density is checked once the chip is filled.
+7. The counter's slow path missed setup by 0.10-0.19 ns through its 12-bit saturation compare in
+   series with the increment, and no flow setting closed it. Fix: a saturation flag registered
+   one count early (slow setup slack +0.060 ns).
+
 ## Corner crossings
 
 The locked corners pair slow transistors with the low supply and fast ones with the high supply,
