@@ -128,8 +128,10 @@ outside CI).
 
 `signoff` is the project's sign-off command and a tool the project needs. Only its last line
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every item that failed is on the pending
-list, `signoff/pending`, which CI prints. signoff/shard_core.toml ends PASS, and signoff/shard.toml
-ends OPEN: reach_high and sep_hump are missed, and freq_trim is not measured at ss_cold, where the
+list, `signoff/pending`, which CI prints. The CI run of commit 21a3ace ended FAIL on
+signoff/shard.toml: with the trim counter's front end in shard_top, the lock bench's operating
+point does not converge at ss_hot (design notes, trim item 11), and that is not fixed yet. Apart
+from it, reach_high and sep_hump are missed, and freq_trim is not measured at ss_cold, where the
 tester refuses the part because the range does not reach 2.000 GHz.
 
 ## Layout of the project

@@ -327,6 +327,16 @@ Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
     the same on all ten). The trim bench's ring runs carry it too; the mismatch bench (mc.sp) does
     not, to keep its 60 runs short (the bench's own comment).
 
+11. Open failure. With the trim clock's input buffers, the divider and the level shifter in
+    shard_top (commit 21a3ace), the lock bench's operating point at ss_hot does not converge at
+    codes 0 and 31 ("Transient op failed, timestep too small" at the `op` after the power-up run),
+    so lock, startup, phase_sys, reset_hold, reach_low and reach_high have no value there in the CI
+    run of 21a3ace, which therefore fails. Reproduced on that run's deck at code 0 with and
+    without the flip-flop load on trim_clk, so it lies in the macro's new cells. The trim bench's
+    macro run (same cells, its own `op`) converged at every corner, and so did the div bench. Not
+    fixed yet; the earlier convergence aid (a node shunt) had stopped another corner (regulator
+    item 12).
+
 ## Model records (make model-records)
 
 The trim bench at every corner, then the model's f at the 32 codes (PH0 counted over 4 us after a
