@@ -65,7 +65,7 @@ names.
 | reg_settle_up / reg_settle_down: code step 0 to 31 / 31 to 0 | at most 200 ns | 130.2 / 118.7 ns (ss_hot) | extracted core | met |
 | dac_inl / dac_monotonic / dac_string | 5 mV / 3.2 mV / 20 uA | 0.62 mV / 6.43 mV / 2.73 uA | schematic | met |
 | reset_hold: stages 1, 3, 4 under reset | at most 10% | 8.98% (ss_cold, code 0) | extracted core | met |
-| freq_trim, model_agreement, logic_bench, logic_reset, flow rows | | not built yet | | pending |
+| freq_trim, model_agreement, logic and flow rows | see doc/datasheet.md | CI run of 21a3ace: 1.977-2.016 GHz at the trimmed code (ss_cold refused at 1.939), model within 0.62%, logic 0 failures, flow slack >= 0.060 ns | extracted core; model; flow | met, except freq_trim at ss_cold (pending) |
 | shard_core: DRC (kit's Magic deck) | 0 errors | 0 | layout | pass |
 | shard_core: LVS against spice/shard_core.sp | match | match | layout | pass |
 | shard_core: core_phase_sys, core alone on a bench rail | at most 1.5 deg | 0.395 deg (ss_cold) | extracted core | met |

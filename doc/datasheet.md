@@ -62,7 +62,7 @@ again in the system, with a 50 MHz reference on the board.
 
 ## Trim results
 
-The trim bench at each corner (`make model-records`, commit 2c1f0e4 below; the extracted core
+The trim bench at each corner (`make model-records` on commit 21a3ace, and the same figures in the CI run of that commit; the extracted core
 with the DAC, regulator and prescaler as schematic): the search runs on the model and the logic in
 Icarus through the tester procedure, then the macro runs on transistors at the code found, trim
 off, for 160 ns after reset release.
