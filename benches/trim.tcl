@@ -199,15 +199,11 @@ if {[catch {
     }
     shard_trim::expect_ok [{*}$tester drive code $code]
     shard_trim::expect_ok [{*}$tester wait $model_wait]
-    set answer [{*}$tester count ph0 $model_gate_ns]
-    if {![regexp {^count (\d+)$} $answer -> edges]} {
-        error "unexpected answer to count: $answer"
-    }
+    set model_hz [shard_trim::ph0_frequency $tester $model_gate_ns]
     shard_device::stop $tester
 } message]} {
     fail "search: $message"
 }
-set model_hz [expr {$edges / ($model_gate_ns * 1e-9)}]
 puts stderr "trim: tester: [dict get $result status] code $code count [dict get $result count]\
     [dict get $result reason]"
 

@@ -35,8 +35,7 @@ foreach params $files {
     for {set code 0} {$code < 32} {incr code} {
         {*}$tester drive code $code
         {*}$tester wait 50
-        regexp {^count (\d+)$} [{*}$tester count ph0 4000] -> edges
-        set ghz [expr {$edges / 4000.0}]
+        set ghz [expr {[shard_trim::ph0_frequency $tester 4000] * 1e-9}]
         puts $handle [format "%d %.5f" $code $ghz]
         lappend row [format "%2d %.4f" $code $ghz]
         if {[llength $row] == 8} {

@@ -67,11 +67,7 @@ proc shard_trim::run {tester {refclk_hz ""}} {
 
     # PH0 at the code found, on the tester's own timebase, while the logic holds the code
     expect_ok [{*}$tester wait 16]
-    set answer [{*}$tester count ph0 $counter_ns]
-    if {![regexp {^count (\d+)$} $answer -> edges]} {
-        error "shard_trim: unexpected answer to count: $answer"
-    }
-    set ph0 [expr {$edges / ($counter_ns * 1e-9)}]
+    set ph0 [ph0_frequency $tester $counter_ns]
     expect_ok [{*}$tester drive trim_en 0]
     dict set result ph0_hz $ph0
     if {$code eq "x" || $count eq "x"} {
@@ -108,6 +104,15 @@ proc shard_trim::run {tester {refclk_hz ""}} {
     }
     dict set result status accepted
     return $result
+}
+
+# PH0 on the tester's frequency counter over gate_ns, in Hz.
+proc shard_trim::ph0_frequency {tester gate_ns} {
+    set answer [{*}$tester count ph0 $gate_ns]
+    if {![regexp {^count (\d+)$} $answer -> edges]} {
+        error "shard_trim: unexpected answer to count: $answer"
+    }
+    return [expr {$edges / ($gate_ns * 1e-9)}]
 }
 
 proc shard_trim::expect_ok {answer} {

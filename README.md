@@ -36,7 +36,10 @@ The datasheet is doc/datasheet.md, and the trim rules are in doc/trim.md.
 ## Results
 
 Figures of the CI run of commit 3e799ec on 2026-12-22 (`.ci/run` on a clean clone: `signoff run
-signoff/shard.toml` and `signoff run signoff/shard_core.toml`); the sign-off run of commit 0513020
+signoff/shard.toml` and `signoff run signoff/shard_core.toml`), made before the trim counter's
+front end was attached to the PH pins, except the trim part's row, which names the CI run of
+21a3ace (that run failed at ss_hot in the lock bench, so its macro rows are not quoted here); the
+sign-off run of commit 0513020
 gave the same figure in every row it measured (its regloop run at ff_cold, code 0 stopped at the
 first step; design notes, regulator item 12). "Extracted core" means the ring and tap buffers are
 Magic's extraction of layout/shard_core.tcl, with the DAC and the regulator as schematic;
