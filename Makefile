@@ -40,11 +40,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run, and the target fails if any of them fails
+# every configuration is run, and the target fails if any of them fails. The core's short run goes
+# alongside the macro's, sharing the cores; its report is printed after the macro's.
 signoff: layout
+	@mkdir -p build
 	status=0; \
+	signoff run signoff/shard_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run signoff/shard.toml || status=1; \
-	signoff run signoff/shard_core.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log; \
 	exit $$status
 
 sim: layout

@@ -38,8 +38,10 @@ Xdut vdd 0 vref ibias rst c0 c1 c2 c3 c4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 * trim_en: VDD-level logic, tied low (trim off) through 1 kOhm
 Vten tens 0 0
 Rten tens trim_en 1k
-* trim_clk: the trim counter's first flip-flop (toggling) and 5 fF of wire
-XFtc tcq tcqn trim_clk tcqn vdd vdd 0 sg13g2_dfrbp_1
+* trim_clk: the trim counter's first flip-flop's clock pin, 2.8 fF (sg13g2_dfrbp_1 CLK in the
+* kit's typical Liberty), and 5 fF of wire. Trim is off, so the level shifter holds trim_clk low
+* and the flop never switches; the div bench carries the flop itself, in trim mode.
+Ctcf trim_clk 0 2.8f
 Ctcw trim_clk 0 5f
 
 .include ph_loads.sp

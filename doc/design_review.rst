@@ -203,3 +203,14 @@ and from the extracted core unless marked schematic.
      - Both edges of one cycle inside the window; PH1 (another stage) against PH0, and the 0.80 V
        ring run must report a lock.
      - Trim bench at every corner in the CI run (PH0 edges printed).
+   * - T6
+     - The search counts the ring in trim mode, with the trim clock's buffers and the divider
+       switching on the rail, and the part then runs with them off; the model is fitted to runs
+       with trim off, so a difference between the two frequencies would move the code found.
+     - minor
+     - Measured at tt only: the macro at code 18 with TRIM_EN high ran at 2.0146 GHz against
+       2.0156 GHz with it low (-0.05%; one code step is about 44 MHz at tt, codes 0 to 31
+       spanning 1.24-2.61 GHz), rail 0.8165 against 0.8167 V, power 4.22 against 3.96 mW. Not run
+       at the other corners.
+     - The trim bench's macro deck (trim_run.sp) with TRIM_EN tied to VDD, at tt, code 18, with the
+       full shard_phload on all ten taps, as before shard_phdummy.

@@ -19,7 +19,8 @@ device generators. The design basis is "Analog Micropipeline Rings for High Prec
  IBIAS 10 uA -----------------------> (bias)                      |
  RST (VDD logic) ------------------------------------> token reset |
                                                                    v
- trim mode: PH0, PH5 -> 10 x shard_phload -> 2 x shard_div2 (/4, on VRING) -> shard_ls (to VDD)
+ trim mode: PH0, PH5 -> 2 x shard_phload -> 2 x shard_div2 (/4, on VRING) -> shard_ls (to VDD)
+            (8 x shard_phdummy, the same input stage, on the other taps)
             -> trim_clk -> shard_trim (SAR, 64-cycle REFCLK window) <-- REFCLK 50 MHz, TRIM_EN
             -> TRIM_DONE, TRIM_CODE[4:0], TRIM_COUNT[11:0]; its code drives shard_dac
 
@@ -141,13 +142,13 @@ tester refuses the part because the range does not reach 2.000 GHz.
 
 | folder | what |
 |---|---|
-| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_phload, shard_div2, shard_ls, shard_top |
+| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_phload, shard_phdummy, shard_div2, shard_ls, shard_top |
 | layout/ | shard_core.tcl, the core drawn with the kit's Magic device generators |
 | rtl/ | shard_trim.sv, the trim logic |
 | model/ | shard_model.sv, the real-number model |
 | tester/ | shard_trim.tcl, the tester procedure; shard_device.sv and shard_device.tcl, the logic and the model as the tester sees them in simulation |
 | flow/ | the trim logic on the stock ORFS flow (config.mk, constraint.sdc, flow.tcl) |
-| benches/ | ngspice decks: lock, mc, sep, supply, regloop, regstep, dac, div, core; trim.tcl (with trim_ring.sp, trim_reg.sp, trim_run.sp), logic.tcl (with shard_trim_tb.sv and shard_trim_reset_tb.sv) and core_caps.tcl (command benches); crossings/ |
+| benches/ | ngspice decks: lock, mc, sep, supply, regloop (with the step and line runs), dac, div, core; trim.tcl (with trim_ring.sp, trim_reg.sp, trim_run.sp), logic.tcl (with shard_trim_tb.sv and shard_trim_reset_tb.sv) and core_caps.tcl (command benches); crossings/ |
 | measure/ | the crossing-time measurement: raw files, crossings, lock, phase error, supply, separation curve |
 | tests/ | pytest of measure/ and the capacitance report on synthetic waveforms of known phase (cases in tests/cases/, with the model's parameter files), and the planted faults (tests/faults/) |
 | signoff/ | shard.toml (kind models), shard_core.toml (kind analog), the locked limits files, pending |

@@ -225,6 +225,14 @@ Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
 
 ## Regulator and DAC (shard_reg, shard_dac; regloop, regstep and dac benches)
 
+The code-step and line runs were a bench of their own (regstep) that repeated regloop's two
+transistor runs of the macro for the ring's running current at codes 0 and 31. They are now parts 3
+and 4 of the regloop deck at each code, on the loop copy with its break closed: the step into that
+code from the other end of the range, and the line sweep at that code. At tt the figures moved by
+under 0.03 ns and 0.001 mV (settle 97.25 and 92.50 ns against 97.24 and 92.52 ns, line 1.524 mV
+against 1.524 mV; `signoff sim signoff/shard.toml regloop --corner tt`), and ten macro runs at a
+5 ps step left the sign-off run. The items below name the bench as it was when each was found.
+
 1. sg13_lv fingers wider than 10 um give wrong currents: one 40 um finger of sg13_lv_pmos
    (L = 2 um) needed V_SG 0.63 V for 10 uA where four 10 um fingers needed 0.50 V, and a pass device
    of 20 um fingers (L = 0.15 um) carried a quarter of the current of 10 um fingers at the same bias.
@@ -327,15 +335,29 @@ Mean of the ring nodes 18.755 fF, spread (max - min) / mean 0.96% (limit 1%).
     the same on all ten). The trim bench's ring runs carry it too; the mismatch bench (mc.sp) does
     not, to keep its 60 runs short (the bench's own comment).
 
-11. Open failure. With the trim clock's input buffers, the divider and the level shifter in
-    shard_top (commit 21a3ace), the lock bench's operating point at ss_hot does not converge at
-    codes 0 and 31 ("Transient op failed, timestep too small" at the `op` after the power-up run),
-    so lock, startup, phase_sys, reset_hold, reach_low and reach_high have no value there in the CI
-    run of 21a3ace, which therefore fails. Reproduced on that run's deck at code 0 with and
-    without the flip-flop load on trim_clk, so it lies in the macro's new cells. The trim bench's
-    macro run (same cells, its own `op`) converged at every corner, and so did the div bench. Not
-    fixed yet; the earlier convergence aid (a node shunt) had stopped another corner (regulator
-    item 12).
+11. With the trim clock's input buffers, the divider and the level shifter in shard_top (commit
+    21a3ace), the lock bench's operating point at ss_hot did not converge at codes 0 and 31
+    ("Transient op failed, timestep too small" at the `op` after the power-up run), so lock,
+    startup, phase_sys, reset_hold, reach_low and reach_high had no value there in the CI run of
+    21a3ace, which failed. Cause: in shard_phload the input inverter's NMOS is footed by en, so with
+    en low and PH high both of its devices are off and its output floats. The held ring leaves six
+    PH pins high, and each floating node drives the divider's clocks. Fix: a minimum PMOS pulls
+    that node to the rail while en is low (with en at VDD its gate is above its source, off). On
+    that run's deck at ss_hot, code 0, the operating point then converges in 2.7 s with no gmin
+    stepping, against 73 s to the failure; `signoff sim signoff/shard.toml lock --corner ss_hot
+    --at code=0,31` meets lock (3.72 ns), phase_sys (0.39 deg) and reset_hold (7.92%), and `signoff
+    sim signoff/shard.toml div --corner ss_cold` meets the div rows (ratio 3.997-4.009, off
+    current 0.0012 uA).
+
+12. Every macro run's CPU doubled with the trim clock's front end attached: the lock deck at tt,
+    code 16 took 155 s of CPU against 70 s without it (same 16,825 time points, and 66,769 against
+    61,570 Newton iterations; the device load time went from 74 to 151 s). The cost is the model
+    evaluation of about 170 more MOS, static as they are with trim off. Fixes: the eight taps that
+    don't clock the divider carry the buffer's input stage alone (shard_phdummy, four devices for
+    eight; the pin sees the same two gates and the same held node behind them), and the decks
+    that run with trim off load trim_clk with the flip-flop's clock pin capacitance (2.8 fF, kit
+    Liberty) in place of the flop's 34 devices, since the level shifter holds trim_clk low there.
+    With both, the same deck took 126 s. The div bench, in trim mode, keeps the flop.
 
 ## Model records (make model-records)
 
