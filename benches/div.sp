@@ -17,9 +17,11 @@
 .param trel=2n
 * The window opens 12 ns after release; the ring locks within 5 ns of it. Ten trim_clk
 * periods and the wait for the first edge take 65 ns at the slowest ring (0.677 GHz, ss_cold,
-* code 0).
+* code 0), hence 80 ns. At code 31 the ring runs at 1.94 GHz or more at every corner (lock
+* bench), where they end by about 37 ns, so above code 15 the run stops at 50 ns; a run that holds
+* fewer than eleven trim_clk edges is run again to 80 ns.
 .param tw={trel+12n}
-.param tstop=80n
+.param tstop={code > 15 ? 50n : 80n}
 .param mon=1
 .param tper=0.5n
 .param vrs=0.8
@@ -83,24 +85,35 @@ Vtw ntw 0 {tw}
 .control
 set ok = 1
 * ---- part 1: the macro in trim mode
-run
-let tw = v(ntw)[0]
-let tend = time[length(time)-1]
-let vrm = -1
-let vdm = -1
-meas tran vrm avg v(vring) from=$&tw to=$&tend
-meas tran vdm avg v(vdd) from=$&tw to=$&tend
-let vh = vrm/2
-let vdh = vdm/2
+let npass = 0
+dowhile npass < 2
+  run
+  let tw = v(ntw)[0]
+  let tend = time[length(time)-1]
+  let vrm = -1
+  let vdm = -1
+  meas tran vrm avg v(vring) from=$&tw to=$&tend
+  meas tran vdm avg v(vdd) from=$&tw to=$&tend
+  let vh = vrm/2
+  let vdh = vdm/2
 * eleven rising edges of trim_clk at VDD/2
-let tc = vector(11)
-let k = 0
-while k < 11
-  let kk = k + 1
-  let t1 = -1
-  meas tran t1 when v(trim_clk)=$&vdh rise=$&kk td=$&tw
-  let tc[k] = t1
-  let k = k + 1
+  let tc = vector(11)
+  let k = 0
+  while k < 11
+    let kk = k + 1
+    let t1 = -1
+    meas tran t1 when v(trim_clk)=$&vdh rise=$&kk td=$&tw
+    let tc[k] = t1
+    let k = k + 1
+  end
+  let npass = npass + 1
+  if (vecmin(tc) > 0) | (tend > 79e-9)
+    let npass = 2
+  else
+    echo "div: fewer than eleven trim_clk edges by $&tend s, run again to 80 ns"
+    alterparam tstop = 80n
+    reset
+  end
 end
 if (vrm <= 0) | (vdm <= 0) | (vecmin(tc) <= 0)
   echo "ERROR: fewer than eleven trim_clk edges after $&tw s"

@@ -184,8 +184,10 @@ foreach {name path} $tester_cases {
 }
 lappend parts [list reset reset [file join $dir reset]]
 
-# as many children at once as the machine has cores
-if {[catch {exec nproc} workers] || ![string is integer -strict $workers] || $workers < 1} {
+# as many children at once as the machine has cores. nproc alone also reads OMP_NUM_THREADS, which
+# the sign-off sets to 1 for its simulators; the CPU affinity still counts.
+if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]
+    || ![string is integer -strict $workers] || $workers < 1} {
     fail "the number of cores is unknown (nproc: $workers)"
 }
 
