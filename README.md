@@ -36,22 +36,19 @@ The datasheet is doc/datasheet.md, and the trim rules are in doc/trim.md.
 
 ## Results
 
-Figures of the CI run of commit 3e799ec on 2026-12-22 (`.ci/run` on a clean clone: `signoff run
-signoff/shard.toml` and `signoff run signoff/shard_core.toml`), made before the trim counter's
-front end was attached to the PH pins, except the trim part's row, which names the CI run of
-21a3ace (that run failed at ss_hot in the lock bench, so its macro rows are not quoted here); the
-sign-off run of commit 0513020
-gave the same figure in every row it measured (its regloop run at ff_cold, code 0 stopped at the
-first step; design notes, regulator item 12). "Extracted core" means the ring and tap buffers are
-Magic's extraction of layout/shard_core.tcl, with the DAC and the regulator as schematic;
-"schematic" means nothing in the run is extracted. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold,
-each at its locked supply and temperature; figures are the worst over the corners and codes the row
-names.
+Figures of the CI run of commit ac9ec40 on 2026-12-22 (`.ci/run` on a clean clone with an empty
+HOME: `signoff run signoff/shard.toml` and `signoff run signoff/shard_core.toml`), with the trim
+counter's front end attached to the PH pins. "Extracted core" means the ring and tap buffers are
+Magic's extraction of layout/shard_core.tcl, with the DAC, the regulator and the trim front end as
+schematic (the sign-off prints these rows "met on the schematic" for that reason); "schematic"
+means nothing in the run is extracted; "model" is model/shard_model.sv in Icarus. Corners: tt,
+ss_hot, ss_cold, ff_hot, ff_cold, each at its locked supply and temperature; figures are the worst
+over the corners and codes the row names.
 
 | row | limit | figure (where) | netlist | status |
 |---|---|---|---|---|
 | function_tt: ten ordered phases locked after reset, tt, code 16 | at most 100 ns | 1.33 ns | extracted core | met |
-| lock, codes 0 and 31 | at most 100 ns | 4.84 ns (ss_cold, code 0) | extracted core | met |
+| lock, codes 0 and 31 | at most 100 ns | 4.85 ns (ss_cold, code 0) | extracted core | met |
 | lock_mismatch, 60 seeds at tt and ss_hot, code 16 | at most 100 ns | 2.52 ns, 60 of 60 locked | extracted core alone on a bench rail | met |
 | startup: rail within 1% after power-up | at most 1000 ns | 118 ns (ss_hot, code 0) | extracted core | met |
 | phase_sys: largest systematic phase error | at most 1.5 deg | 0.50 deg (ss_cold, code 0) | extracted core | met |
@@ -59,39 +56,42 @@ names.
 | phase_rand stretch rows | at most 2 deg | 2.22 to 3.32 deg | as above | missed (stretch rows, printed) |
 | sep_charlie: Charlie effect of a stage | at least 2 ps | 18.1 ps (tt) | schematic stages | met |
 | sep_hump: hump of the separation curve | at least 0.2 ps | 0 ps (tt) | schematic stages | missed; pending, three attempts |
-| supply: frequency change from 1.08 to 1.32 V | at most 2% | 0.49% (ss_cold, code 31) | extracted core | met |
-| power at typical, at the trimmed code | at most 5 mW | 3.92 mW (tt, code 17) | extracted core | met |
-| reach_low: f at code 0 | at most 2.000 GHz | 1.923 GHz (ff_hot) | extracted core | met |
-| reach_high: f at code 31 | at least 2.000 GHz | 1.939 GHz (ss_cold) | extracted core | missed; pending, three attempts |
+| supply: frequency change from 1.08 to 1.32 V | at most 2% | 0.50% (ss_cold, code 31) | extracted core | met |
+| power at typical, at the trimmed code | at most 5 mW | 3.96 mW (tt, code 18) | extracted core | met |
+| freq_trim: f at the code the model's search finds | 1.94 to 2.06 GHz | 1.977 GHz (ss_hot, code 31) to 2.016 GHz (tt, code 18); ss_cold refused at 1.939 GHz | extracted core | met at four corners; ss_cold pending |
+| model_agreement: model against transistors, same corner and code | at most 1.5% | 0.62% (ss_cold) | model; extracted core | met |
+| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown bits | RTL and model in Icarus | met |
+| flow: setup / hold / pulse-width slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.060 / 0.122 / 0.443 ns; 0 DRC | stock OpenROAD flow | met |
+| reach_low: f at code 0 | at most 2.000 GHz | 1.922 GHz (ff_hot) | extracted core | met |
+| reach_high: f at code 31 | at least 2.000 GHz | 1.938 GHz (ss_cold) | extracted core | missed; pending, three attempts |
 | reg_pm: regulator phase margin, running current | at least 50 deg | 81.2 deg (ss_cold, code 0) | schematic regulator, load from the extracted core | met |
 | reg_pm_reset: the same at the reset-state current | at least 50 deg | 82.3 deg (ss_cold, code 0) | as above | met |
-| reg_line: VRING change for VDD 1.08 to 1.32 V | at most 3 mV | 1.80 mV (ff_cold) | extracted core | met |
-| reg_settle_up / reg_settle_down: code step 0 to 31 / 31 to 0 | at most 200 ns | 130.2 / 118.7 ns (ss_hot) | extracted core | met |
+| reg_line: VRING change for VDD 1.08 to 1.32 V | at most 3 mV | 1.82 mV (ff_cold, code 31) | schematic regulator, load from the extracted core | met |
+| reg_settle_up / reg_settle_down: code step 0 to 31 / 31 to 0 | at most 200 ns | 130.2 / 118.7 ns (ss_hot) | as above | met |
 | dac_inl / dac_monotonic / dac_string | 5 mV / 3.2 mV / 20 uA | 0.62 mV / 6.43 mV / 2.73 uA | schematic | met |
 | reset_hold: stages 1, 3, 4 under reset | at most 10% | 8.98% (ss_cold, code 0) | extracted core | met |
-| freq_trim, model_agreement, logic and flow rows | see doc/datasheet.md | CI run of 21a3ace: 1.977-2.016 GHz at the trimmed code (ss_cold refused at 1.939), model within 0.62%, logic 0 failures, flow slack >= 0.060 ns | extracted core; model; flow | met, except freq_trim at ss_cold (pending) |
+| div_ratio / div_high / div_low: prescaler, codes 0 and 31 | 3.99-4.01 / 90% / 10% | 4.0095 (ss_cold, code 0) / 99.997% (tt, code 31) / 0.001% | schematic front end in the extracted-core macro | met |
+| div_off: prescaler current with trim off | at most 1 uA | 0.053 uA (ff_hot, code 0) | schematic | met |
 | shard_core: DRC (kit's Magic deck) | 0 errors | 0 | layout | pass |
 | shard_core: LVS against spice/shard_core.sp | match | match | layout | pass |
 | shard_core: core_phase_sys, core alone on a bench rail | at most 1.5 deg | 0.395 deg (ss_cold) | extracted core | met |
 | shard_core: ring nodes' wire capacitance | spread at most 1% | 18.75 fF mean, 0.96% spread | extracted core | met |
 
-The trim bench's successive approximation on transistor runs picked code 17 at tt (2.005 GHz),
-31 at ss_hot (2.011) and ss_cold (1.969), 1 at ff_hot (2.001) and 5 at ff_cold (1.989 GHz). Its
-window, 30 to 50 ns after the release, reads high while the rail still recovers from the release
-(at ss_cold, code 31, VRING falls from 0.912 to 0.901 V over the run, against 0.898 V settled in
-the lock bench), so these are not the trimmed frequencies; the trim part's rules wait 320 ns after
-each code step. The planted faults (a DAC with two taps swapped, one ring node's track drawn about
-2.5 um longer than the other nine) are both caught.
+The trim at each corner (trim bench, same run): the search on the model and the logic through the
+tester procedure, then the macro on transistors at the code found, trim off; doc/datasheet.md has
+the table. The planted faults are all caught: a DAC with two taps swapped, a DAC string bottom with
+six copies of the top segment for seven, a trim window one REFCLK cycle long, and in shard_core
+one ring node's track drawn about 2.5 um longer than the other nine.
 
 Frequency at the ends of the trim range (lock bench, extracted core, same run), in GHz:
 
 | corner | code 0 | code 31 |
 |---|---|---|
-| tt | 1.241 | 2.611 |
-| ss_hot | 0.908 | 1.977 |
-| ss_cold | 0.677 | 1.939 |
-| ff_hot | 1.923 | 3.303 |
-| ff_cold | 1.699 | 3.420 |
+| tt | 1.241 | 2.610 |
+| ss_hot | 0.908 | 1.976 |
+| ss_cold | 0.677 | 1.938 |
+| ff_hot | 1.922 | 3.302 |
+| ff_cold | 1.698 | 3.418 |
 
 ![The drawn core](doc/shard_core-layout.png)
 
@@ -132,11 +132,10 @@ outside CI).
 
 `signoff` is the project's sign-off command and a tool the project needs. Only its last line
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every item that failed is on the pending
-list, `signoff/pending`, which CI prints. The CI run of commit 21a3ace ended FAIL on
-signoff/shard.toml: with the trim counter's front end in shard_top, the lock bench's operating
-point does not converge at ss_hot (design notes, trim item 11), and that is not fixed yet. Apart
-from it, reach_high and sep_hump are missed, and freq_trim is not measured at ss_cold, where the
-tester refuses the part because the range does not reach 2.000 GHz.
+list, `signoff/pending`, which CI prints. The CI run of commit ac9ec40 ended SIGNOFF OPEN on
+signoff/shard.toml and SIGNOFF PASS on signoff/shard_core.toml: reach_high and sep_hump are
+missed, and freq_trim is not measured at ss_cold, where the tester refuses the part because the
+range does not reach 2.000 GHz; all three are on the pending list.
 
 ## Layout of the project
 

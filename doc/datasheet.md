@@ -62,18 +62,18 @@ again in the system, with a 50 MHz reference on the board.
 
 ## Trim results
 
-The trim bench at each corner (`make model-records` on commit 21a3ace, and the same figures in the CI run of that commit; the extracted core
-with the DAC, regulator and prescaler as schematic): the search runs on the model and the logic in
-Icarus through the tester procedure, then the macro runs on transistors at the code found, trim
-off, for 160 ns after reset release.
+The trim bench at each corner (the CI run of commit ac9ec40; the extracted core with the DAC,
+regulator and trim front end as schematic): the search runs on the model and the logic in Icarus
+through the tester procedure, then the macro runs on transistors at the code found, trim off, for
+160 ns after reset release.
 
 | corner | code | f, transistors (GHz) | f, model (GHz) | model error | tester | VRING (V) | power (mW) | PH0 rise / fall, 20-80% (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18 | 2.0156 | 2.0048 | 0.54% | accepted | 0.8167 | 3.96 | 84.2 / 72.1 |
-| ss_hot | 31 | 1.9769 | 1.9652 | 0.59% | accepted | 0.8994 | 3.89 | 91.6 / 72.0 |
-| ss_cold | 31 | 1.9387 | 1.9267 | 0.62% | refused (-3.1%) | 0.8976 | 3.71 | 94.8 / 77.0 |
-| ff_hot | 2 | 2.0087 | 1.9988 | 0.49% | accepted | 0.7154 | 3.94 | 75.3 / 70.0 |
-| ff_cold | 6 | 2.0127 | 2.0022 | 0.52% | accepted | 0.7391 | 3.93 | 77.3 / 73.9 |
+| tt | 18 | 2.0156 | 2.0047 | 0.54% | accepted | 0.8167 | 3.96 | 84.3 / 72.4 |
+| ss_hot | 31 | 1.9769 | 1.9651 | 0.59% | accepted | 0.8994 | 3.89 | 91.7 / 72.2 |
+| ss_cold | 31 | 1.9387 | 1.9267 | 0.62% | refused (-3.1%) | 0.8976 | 3.71 | 94.9 / 77.2 |
+| ff_hot | 2 | 2.0087 | 1.9988 | 0.49% | accepted | 0.7154 | 3.94 | 75.6 / 70.3 |
+| ff_cold | 6 | 2.0127 | 2.0022 | 0.52% | accepted | 0.7391 | 3.93 | 77.5 / 74.1 |
 
 At ss_cold the range ends 3.1% short of 2.000 GHz, so that part is refused (the reach_high row in
 the README). The model reads 0.5-0.6% low at every corner: its frequency table comes from the
@@ -82,8 +82,10 @@ the same mean VRING.
 
 ![Frequency against code](freq-code.png)
 
-Frequency against code at every corner: the model from `make model-records` (lines) and the
-transistors at the trimmed code (points; x where the tester refuses the part).
+Frequency against code at every corner: the model from `make model-records` on commit 21a3ace
+(lines) and the transistors at the trimmed code in that run (points; x where the tester refuses the
+part). That commit had the full input buffer on all ten PH pins; the table above, with
+shard_phdummy on eight of them, moved by at most 0.1 MHz and 0.3 ps.
 
 ## Trim logic
 
@@ -109,12 +111,13 @@ reports 0 failures, and its reset test in Icarus 0 unknown output bits.
 ![Phase errors](phase-errors.png)
 
 Systematic phase error of the ten taps at tt, code 16 (lock bench, extracted core in the macro,
-`make demo`), and the model's offsets, taken from the core alone on a 0.80 V bench rail in the
-trim bench. The largest is 0.30 deg (limit 1.5 deg).
+`make demo` on commit ac9ec40), and the model's offsets, taken from the core alone on a 0.80 V
+bench rail in the trim bench (`make model-records` on commit 21a3ace). The largest is 0.30 deg
+(limit 1.5 deg).
 
 ![Lock transient](lock-transient.png)
 
-Reset release at 2 ns and lock at tt, code 16 (`make demo`): the taps start from the reset state
+Reset release at 2 ns and lock at tt, code 16 (`make demo` on commit ac9ec40): the taps start from the reset state
 and are in order and locked 1.33 ns after RST falls.
 
 ![Separation curve](sep-curve.png)

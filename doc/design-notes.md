@@ -471,6 +471,47 @@ What changed, each with the rows it feeds unchanged:
 - layout: one gate finger a device (note 14): the extracted core has 160 MOS, not 280, and the
   core bench takes 45 s at tt against 73-84 s.
 
+### With the trim part
+
+The CI run of commit 21a3ace (the trim front end, logic bench, flow and div bench added) took
+2,522 s of wall time on an 8-core machine and about 15,660 CPU-s, with the two sign-off runs one
+after the other. Every macro run's CPU had doubled (trim item 12), the div bench added ten macro
+runs, the logic bench ran its Icarus parts one after another (about 224 s, once more for its
+planted fault, alone at the end of the run) and the flow added about 265 s of wall time.
+
+A sign-off run of signoff/shard.toml alone, on the same machine, with the input buffer's fix and
+shard_phdummy (`/usr/bin/time signoff run signoff/shard.toml`): 2,179 s of wall time, 14,099 CPU-s
+of user time. Its run folders by bench (`tclsh scripts/cpu_sum.tcl`, first to last file time of
+each folder, so waits for a core count too): lock 2,349 s (11 runs, 141-371 s each: the code-31
+runs at the fast corners cost twice the code-0 runs), mc 2,048 s (60), div 2,091 s (10), regstep
+1,768 s (5), supply 1,794 s (10), regloop 1,423 s (10), trim 1,750 s (5; the tool sums it twice),
+sep 358 s, logic 223 s, flow 265 s, the faults 457 s.
+
+What changed after it, each with the rows it feeds unchanged or as recorded:
+
+- trim_clk's load in the trim-off decks is the flop's pin capacitance (trim item 12).
+- regloop takes regstep's step and line runs on its loop copy (regulator section): ten macro runs
+  at a 5 ps step fewer, settle and line figures within 0.03 ns and 0.001 mV at tt.
+- The logic bench runs its thirteen Icarus parts and the reset test as child processes, as many
+  at once as there are cores: 35 s of wall time against 224 s. Under the sign-off, nproc read 1
+  (OMP_NUM_THREADS = 1 for the simulators), so the first CI run below still ran them one at a
+  time; the count now leaves that variable out.
+- The div bench's trim-mode run stops at 50 ns above code 15 (80 ns before), and runs again to
+  80 ns if fewer than eleven trim_clk edges fall in it: 206 s against 331 s at ff_cold, code 31.
+- The two sign-off runs share the cores (Makefile).
+
+The CI run of commit 217e9b0 (all of these but the div bench's shorter run and the worker count
+that leaves OMP_NUM_THREADS out): 2,034 s of wall time for
+`make test`, 12,981 CPU-s of user time; the spec checks ended at 1,782 s, and the logic bench's
+rerun for its planted fault took the last 241 s on one core.
+
+The CI run of commit ac9ec40 (all of them): 1,620 s of wall time for `make test` and 1,622 s
+(27 min) for the whole of `.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
+running; 12,046 CPU-s of user time (`time bash .ci/run`). The spec checks ended at 1,578 s, the
+logic bench took 57 s and its rerun for the planted fault 31 s, and the last bench to end was div.
+On a 2-core machine that CPU needs about 6,000-6,500 s of wall time with both cores busy, within
+CI's 120 minutes.
+
 ## Limits still missed: attempts
 
 ### sep_hump (at least 0.2 ps at typical): missed, three attempts
