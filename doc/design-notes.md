@@ -509,8 +509,11 @@ The CI run of commit ac9ec40 (all of them): 1,620 s of wall time for `make test`
 (27 min) for the whole of `.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
 running; 12,046 CPU-s of user time (`time bash .ci/run`). The spec checks ended at 1,578 s, the
 logic bench took 57 s and its rerun for the planted fault 31 s, and the last bench to end was div.
-On a 2-core machine that CPU needs about 6,000-6,500 s of wall time with both cores busy, within
-CI's 120 minutes.
+The CI run of commit cb06132 (the same benches and circuits; only documents changed) gave the
+same figure in every row, and took 1,782 s for `make test` and 29 min 44 s in all, with 13,184
+CPU-s of user time: the same work varied by 9% of CPU between two runs on that machine, so the
+30-minute aim holds with little margin. On a 2-core machine that CPU needs about 6,000-6,600 s of
+wall time with both cores busy, within CI's 120 minutes.
 
 ## Limits still missed: attempts
 
