@@ -196,7 +196,6 @@ if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]
 proc start_part {index} {
     global parts script running output
     set part [lindex $parts $index]
-    set label [lindex $part 0]
     set folder [lindex $part end]
     file mkdir $folder
     set channel [open "|[list [info nameofexecutable] $script {*}[lrange $part 1 end]] 2> [list [file join $folder part.err]]" r]

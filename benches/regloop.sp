@@ -21,7 +21,7 @@
 *    fbo closes it at DC, 1 F from fbo to the test source drives it at AC) and fb = fbo through an
 *    ideal buffer (fb is a gate, so the buffer loads nothing). Loop gain T = -v(vr2)/v(fb2).
 * 3. Step. The same copy with fb tied to its rail (cl = 1), the macro's supply, bias and pins off
-*    (mon = 0, so the idle macro needs one iteration a step), the sink off and a load resistor
+*    (mon = 0, so the idle macro sits at 0 V), the sink off and a load resistor
 *    R = vrun/irun from part 1, the ring's running load at this code. The copy's code pins step at
 *    tstep from the other end of the range (31 at code 0, 0 at code 31) to `code` through 1 kOhm
 *    with 50 ps edges. settle_ns: from the code edge to the last sample of vr2 outside +-LSB/4
@@ -120,15 +120,16 @@ Lbrk vr2 fbo 1e6
 Cbrk fbo inj 1
 Vinj inj 0 dc 0 ac 1
 Bfb fb2 0 V = {cl} * v(vr2) + (1 - {cl}) * v(fbo)
-* the ends of the supply range and the code as nodes the control section can read
+* the ends of the supply range, the code and the step's time as nodes the control section can read
 Vvmin nvmin 0 {vdd_min}
 Vvmax nvmax 0 {vdd_max}
 Vcode ncode 0 {code}
+Vtstep ntstep 0 {tstep}
 * the window's start as a node the control section can read
 Vtstart ntstart 0 {tstart}
 
 .save v(vring) v(ph0) v(xdut.vset) @n.xdut.xreg.xmp.nsg13_lv_pmos[ids] v(vr2) v(fb2) v(vset2)
-+ v(ntstart) v(nvmin) v(nvmax) v(ncode)
++ v(ntstart) v(nvmin) v(nvmax) v(ncode) v(ntstep)
 * 5 ps print step (the largest step): the running current agrees with a 1 ps run within 0.02%.
 * At 10 ps a third of the steps were rejected, and a nanosecond of ring cost as many iterations
 * (tt, code 31).
@@ -207,6 +208,8 @@ if $ok = 1
   let vmx = v(nvmax)[0]
   set vmn = "$&vmn"
   set vmx = "$&vmx"
+  let ts = v(ntstep)[0]
+  set ts = "$&ts"
   let cnow = v(ncode)[0]
   let cfrom = 31 - cnow
   set cnow = "$&cnow"
@@ -290,8 +293,8 @@ if $ok = 1
   let idx = vector(npt)
   let lastout = vecmax(outside * idx)
   let tin = time[lastout + 1]
-  if (vfin > 0) & (lastout > 0) & (lastout < npt - 2) & (tin > 20e-9)
-    let settle_ns = 1e9*(tin - 20e-9)
+  if (vfin > 0) & (lastout > 0) & (lastout < npt - 2) & (tin > $ts)
+    let settle_ns = 1e9*(tin - $ts)
     echo "settle_ns = $&settle_ns"
   else
     echo "ERROR: step $cfrom -> $cnow: no settling found"

@@ -22,18 +22,19 @@ Rrst rsts rst 1k
 Xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rst vring 0 shard_core
 .include ph_loads.sp
 
-* the trim clock's input buffers and their dummies, as in shard_top, with trim off
+* the trim clock's input buffers on PH0 and PH5 and their input stage alone on the rest, as in
+* shard_top, with trim off
 Vten ten 0 0
 Xpl0 ph0 nc0 ten vring 0 shard_phload
-Xpl1 ph1 ten vring 0 shard_phdummy
-Xpl2 ph2 ten vring 0 shard_phdummy
-Xpl3 ph3 ten vring 0 shard_phdummy
-Xpl4 ph4 ten vring 0 shard_phdummy
+Xpl1 ph1 nc1 ten vring 0 shard_phin
+Xpl2 ph2 nc2 ten vring 0 shard_phin
+Xpl3 ph3 nc3 ten vring 0 shard_phin
+Xpl4 ph4 nc4 ten vring 0 shard_phin
 Xpl5 ph5 nc5 ten vring 0 shard_phload
-Xpl6 ph6 ten vring 0 shard_phdummy
-Xpl7 ph7 ten vring 0 shard_phdummy
-Xpl8 ph8 ten vring 0 shard_phdummy
-Xpl9 ph9 ten vring 0 shard_phdummy
+Xpl6 ph6 nc6 ten vring 0 shard_phin
+Xpl7 ph7 nc7 ten vring 0 shard_phin
+Xpl8 ph8 nc8 ten vring 0 shard_phin
+Xpl9 ph9 nc9 ten vring 0 shard_phin
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(vring) v(rst) v(vdd)
 + i(vring)

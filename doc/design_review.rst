@@ -213,4 +213,4 @@ and from the extracted core unless marked schematic.
        spanning 1.24-2.61 GHz), rail 0.8165 against 0.8167 V, power 4.22 against 3.96 mW. Not run
        at the other corners.
      - The trim bench's macro deck (trim_run.sp) with TRIM_EN tied to VDD, at tt, code 18, with the
-       full shard_phload on all ten taps, as before shard_phdummy.
+       full shard_phload on all ten taps, before the other eight carried the input stage alone.

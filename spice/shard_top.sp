@@ -13,15 +13,15 @@ Xcore ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rst vring vss shard_core
 * trim clock inputs: the buffer on PH0 and PH5, which drive the divider, and its input stage alone
 * on the other eight, so that all ten taps carry the same load
 Xpl0 ph0 ck0 trim_en vring vss shard_phload
-Xpl1 ph1 trim_en vring vss shard_phdummy
-Xpl2 ph2 trim_en vring vss shard_phdummy
-Xpl3 ph3 trim_en vring vss shard_phdummy
-Xpl4 ph4 trim_en vring vss shard_phdummy
+Xpl1 ph1 nc1 trim_en vring vss shard_phin
+Xpl2 ph2 nc2 trim_en vring vss shard_phin
+Xpl3 ph3 nc3 trim_en vring vss shard_phin
+Xpl4 ph4 nc4 trim_en vring vss shard_phin
 Xpl5 ph5 ck5 trim_en vring vss shard_phload
-Xpl6 ph6 trim_en vring vss shard_phdummy
-Xpl7 ph7 trim_en vring vss shard_phdummy
-Xpl8 ph8 trim_en vring vss shard_phdummy
-Xpl9 ph9 trim_en vring vss shard_phdummy
+Xpl6 ph6 nc6 trim_en vring vss shard_phin
+Xpl7 ph7 nc7 trim_en vring vss shard_phin
+Xpl8 ph8 nc8 trim_en vring vss shard_phin
+Xpl9 ph9 nc9 trim_en vring vss shard_phin
 
 * prescaler: two divide-by-2 on the ring rail, then up to VDD
 Xdiv1 ck0 ck5 d1 d1b trim_en vring vss shard_div2

@@ -20,7 +20,7 @@ device generators. The design basis is "Analog Micropipeline Rings for High Prec
  RST (VDD logic) ------------------------------------> token reset |
                                                                    v
  trim mode: PH0, PH5 -> 2 x shard_phload -> 2 x shard_div2 (/4, on VRING) -> shard_ls (to VDD)
-            (8 x shard_phdummy, the same input stage, on the other taps)
+            (8 x shard_phin, their input stage alone, on the other taps)
             -> trim_clk -> shard_trim (SAR, 64-cycle REFCLK window) <-- REFCLK 50 MHz, TRIM_EN
             -> TRIM_DONE, TRIM_CODE[4:0], TRIM_COUNT[11:0]; its code drives shard_dac
 
@@ -141,7 +141,7 @@ range does not reach 2.000 GHz; all three are on the pending list.
 
 | folder | what |
 |---|---|
-| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_phload, shard_phdummy, shard_div2, shard_ls, shard_top |
+| spice/ | one subcircuit a file: shard_stage, shard_tokrst, shard_tapbuf, shard_ring, shard_core, shard_reg, shard_dac, shard_phload, shard_phin, shard_div2, shard_ls, shard_top |
 | layout/ | shard_core.tcl, the core drawn with the kit's Magic device generators |
 | rtl/ | shard_trim.sv, the trim logic |
 | model/ | shard_model.sv, the real-number model |

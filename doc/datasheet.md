@@ -85,7 +85,7 @@ the same mean VRING.
 Frequency against code at every corner: the model from `make model-records` on commit 21a3ace
 (lines) and the transistors at the trimmed code in that run (points; x where the tester refuses the
 part). That commit had the full input buffer on all ten PH pins; the table above, with
-shard_phdummy on eight of them, moved by at most 0.1 MHz and 0.3 ps.
+the input stage alone on eight of them, moved by at most 0.1 MHz and 0.3 ps.
 
 ## Trim logic
 

@@ -353,11 +353,12 @@ against 1.524 mV; `signoff sim signoff/shard.toml regloop --corner tt`), and ten
     code 16 took 155 s of CPU against 70 s without it (same 16,825 time points, and 66,769 against
     61,570 Newton iterations; the device load time went from 74 to 151 s). The cost is the model
     evaluation of about 170 more MOS, static as they are with trim off. Fixes: the eight taps that
-    don't clock the divider carry the buffer's input stage alone (shard_phdummy, four devices for
-    eight; the pin sees the same two gates and the same held node behind them), and the decks
-    that run with trim off load trim_clk with the flip-flop's clock pin capacitance (2.8 fF, kit
-    Liberty) in place of the flop's 34 devices, since the level shifter holds trim_clk low there.
-    With both, the same deck took 126 s. The div bench, in trim mode, keeps the flop.
+    don't clock the divider carry the buffer's input stage alone (shard_phin, four devices for
+    eight, and the first stage of shard_phload itself, so the two cannot drift apart; the pin sees
+    the same two gates and the same held node behind them), and the decks that run with trim off
+    load trim_clk with the flip-flop's clock pin capacitance (2.8 fF, kit Liberty) in place of the
+    flop's 34 devices, since the level shifter holds trim_clk low there. With both, the same deck
+    took 126 s. The div bench, in trim mode, keeps the flop.
 
 ## Model records (make model-records)
 
@@ -480,7 +481,7 @@ runs, the logic bench ran its Icarus parts one after another (about 224 s, once 
 planted fault, alone at the end of the run) and the flow added about 265 s of wall time.
 
 A sign-off run of signoff/shard.toml alone, on the same machine, with the input buffer's fix and
-shard_phdummy (`/usr/bin/time signoff run signoff/shard.toml`): 2,179 s of wall time, 14,099 CPU-s
+the input stage alone on eight taps (`/usr/bin/time signoff run signoff/shard.toml`): 2,179 s of wall time, 14,099 CPU-s
 of user time. Its run folders by bench (`tclsh scripts/cpu_sum.tcl`, first to last file time of
 each folder, so waits for a core count too): lock 2,349 s (11 runs, 141-371 s each: the code-31
 runs at the fast corners cost twice the code-0 runs), mc 2,048 s (60), div 2,091 s (10), regstep

@@ -13,8 +13,8 @@ that again. The divide-by-4 clock is taken to VDD level by shard_ls and drives t
 clock to output, a 0.19 ns setup and a 0.24-0.27 ns minimum pulse, which fails at the 2.0-3.4 GHz
 the search visits, so the logic never sees the ring clock itself. With TRIM_EN low the divider and
 the level shifter are held and draw under 1 uA. The eight taps that don't clock the divider carry
-the buffer's input stage alone (shard_phdummy, device for device), so every PH pin keeps the same
-load.
+the buffer's input stage alone (shard_phin, the subcircuit the buffer itself starts with), so
+every PH pin keeps the same load.
 
 ## Counting rules
 
