@@ -75,8 +75,10 @@ and from the extracted core unless marked schematic.
      - major
      - A transistor divide-by-2 as the counter's first stage.
      - Two shard_div2 in cascade divide by 4 on transistors, then shard_ls to VDD; the logic's
-       counter runs at f/4 (flow rows at the slow and fast Liberty, with the ring at code 31 plus
-       10%).
+       counter runs at f/4. Div bench rows div_ratio, div_high, div_low and div_off at every
+       corner, codes 0 and 31, in the macro with trim on; flow rows (setup, hold and pulse-width
+       slack at the slow and fast Liberty, the divided clock at code 31 plus 10%); CI run of
+       ac9ec40.
    * - R10
      - With a pure current-sink load the regulator had 25-40 deg of phase margin.
      - critical

@@ -231,7 +231,11 @@ and 4 of the regloop deck at each code, on the loop copy with its break closed: 
 code from the other end of the range, and the line sweep at that code. At tt the figures moved by
 under 0.03 ns and 0.001 mV (settle 97.25 and 92.50 ns against 97.24 and 92.52 ns, line 1.524 mV
 against 1.524 mV; `signoff sim signoff/shard.toml regloop --corner tt`), and ten macro runs at a
-5 ps step left the sign-off run. The items below name the bench as it was when each was found.
+5 ps step left the sign-off run. The first cut of the merged deck failed every loop analysis (the
+copy's operating point 0.70 V off): with cl = 0 the buffer's term `{1 - cl} * v(fbo)` gave 1.0 V
+with fbo at 1.2 V, so fb sat at 1 V; written `(1 - {cl}) * v(fbo)` it gives the node (a small deck
+with both forms side by side). The items below name the bench as it was when each was
+found.
 
 1. sg13_lv fingers wider than 10 um give wrong currents: one 40 um finger of sg13_lv_pmos
    (L = 2 um) needed V_SG 0.63 V for 10 uA where four 10 um fingers needed 0.50 V, and a pass device
@@ -513,7 +517,9 @@ logic bench took 57 s and its rerun for the planted fault 31 s, and the last ben
 The CI run of commit cb06132 (the same benches and circuits; only documents changed) gave the
 same figure in every row, and took 1,782 s for `make test` and 29 min 44 s in all, with 13,184
 CPU-s of user time: the same work varied by 9% of CPU between two runs on that machine, so the
-30-minute aim holds with little margin. On a 2-core machine that CPU needs about 6,000-6,600 s of
+30-minute aim holds with little margin. The CI run of commit d1d24d6 (the trim clock's input stage
+as one subcircuit, shard_phin; the same devices) gave the same figure in every row again, in
+1,770 s for `make test` and 29 min 32 s in all, with 12,960 CPU-s. On a 2-core machine that CPU needs about 6,000-6,600 s of
 wall time with both cores busy, within CI's 120 minutes.
 
 ## Limits still missed: attempts
