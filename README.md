@@ -51,8 +51,8 @@ over the corners and codes the row names.
 | lock, codes 0 and 31 | at most 100 ns | 4.85 ns (ss_cold, code 0) | extracted core | met |
 | lock_mismatch, 60 seeds at tt and ss_hot, code 16 | at most 100 ns | 2.52 ns, 60 of 60 locked | extracted core alone on a bench rail | met |
 | startup: rail within 1% after power-up | at most 1000 ns | 118 ns (ss_hot, code 0) | extracted core | met |
-| phase_sys: largest systematic phase error | at most 1.5 deg | 0.50 deg (ss_cold, code 0) | extracted core | met |
-| phase_rand_t0..t9: random phase sigma of each tap | at most 4 deg | 3.32 deg (PH2, tt) | extracted core alone on a bench rail | met; the 3 deg aim missed on PH2, PH9, PH3 |
+| phase_sys: largest systematic phase error, against the ten taps' mean offset | at most 1.5 deg | 0.50 deg (ss_cold, code 0) | extracted core | met |
+| phase_rand_t0..t9: random phase sigma of each tap, against the ten taps' mean offset | at most 4 deg | 3.32 deg (PH2, tt) | extracted core alone on a bench rail | met; the 3 deg aim missed on PH2, PH9, PH3 |
 | phase_rand stretch rows | at most 2 deg | 2.22 to 3.32 deg | as above | missed (stretch rows, printed) |
 | sep_charlie: Charlie effect of a stage | at least 2 ps | 18.1 ps (tt) | schematic stages | met |
 | sep_hump: hump of the separation curve | at least 0.2 ps | 0 ps (tt) | schematic stages | missed; pending, three attempts |

@@ -13,7 +13,7 @@ diagram is in the README.
 | VDD, VSS | supply | 1.08-1.32 V | macro supply |
 | VREF | input | 1.0 V | DAC reference, about 3 uA |
 | IBIAS | input | 10 uA into the pin | regulator bias |
-| RST | input | VDD logic, high = reset | token reset; hold high from power-up until VRING has settled (1 us) |
+| RST | input | VDD logic, high = reset | token reset; hold high from power-up until VRING has settled (1 us); must fall in 50 ps through 1 kOhm (see Normal running) |
 | CODE[4:0] | input | VDD logic | trim code for normal running (CODE[0] is the LSB) |
 | PH0..PH9 | output | 0 to VRING | PHk at 36k degrees, for a 20 fF load each |
 | VRING | output | 0.70-0.90 V | the ring's rail, a test pin |
@@ -41,6 +41,11 @@ then fall. The ring locks within 5 ns of the release (100 ns is the limit) and t
 at the frequency the CODE pins set. TRIM_EN stays low, the prescaler and level shifter are held,
 and no logic acts. Each PH pin swings from ground to VRING, with some 30-40 mV of overshoot at
 each rail from the tap buffer's own gate-drain coupling.
+
+RST must fall as fast as the benches drive it (50 ps through 1 kOhm), for example from a buffer
+cell placed beside the macro. A slower fall, even of a couple of nanoseconds, can leave the ring
+with no token, so that no clock starts, or with the wrong number, so that the phases are out of
+order, until RST is raised again.
 
 ## Trim procedure
 
@@ -109,6 +114,10 @@ reports 0 failures, and its reset test in Icarus 0 unknown output bits.
 ## Phases and lock
 
 ![Phase errors](phase-errors.png)
+
+A tap's phase error is its offset from PH0 less the mean of the ten taps' offsets, so a shift
+common to every tap, PH0's own error included, drops out; referred to PH0 alone, the random error
+is larger, and above 4 deg on the worst tap at typical.
 
 Systematic phase error of the ten taps at tt, code 16 (lock bench, extracted core in the macro,
 `make demo` on commit ac9ec40), and the model's offsets, taken from the core alone on a 0.80 V
