@@ -522,12 +522,12 @@ as one subcircuit, shard_phin; the same devices) gave the same figure in every r
 1,770 s for `make test` and 29 min 32 s in all, with 12,960 CPU-s. On a 2-core machine that CPU needs about 6,000-6,600 s of
 wall time with both cores busy, within CI's 120 minutes.
 
-The CI run of commit 045f06d (only documents changed) gave the same figure in every row on
-another 8-core machine (Intel Xeon Processor @ 2.00GHz, nothing else running): 3,966 s of wall
-time for the whole of `.ci/run` and 28,906 CPU-s of user time (`time .ci/run`), the spec checks
-ending at 3,851 s. The same work took 2.2 times the CPU of the runs above: a CPU figure holds only
-for the machine it was taken on. At that speed a 2-core machine would need about 14,500 s,
-over CI's 120 minutes; the estimate above holds only on a machine as fast as the earlier one.
+The CI run of commit 045f06d (only documents changed) gave the same figure in every row on an
+8-core machine (Intel Xeon Processor @ 2.00GHz, nothing else running): 3,966 s of wall time for
+the whole of `.ci/run` and 28,906 CPU-s of user time (`time .ci/run`), the spec checks ending at
+3,851 s. The same work took 2.2 times the CPU of the runs above, so the 2-core estimate above
+holds only on a machine as fast as theirs; at this speed two cores would need about 14,500 s,
+over CI's 120 minutes.
 
 ## Limits still missed: attempts
 
