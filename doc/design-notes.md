@@ -168,6 +168,16 @@ three taps are over the 3 deg aim (PH2 3.32, PH9 3.28, PH3 3.23 deg). The pull-u
 change every seed's draws, and a sigma from 30 samples is itself uncertain by about 13%, so the
 move from 3.46 deg is not read as an improvement.
 
+### 16. A slow RST fall can leave the ring without its two tokens (open)
+Every bench releases RST in 50 ps through 1 kOhm. Runs outside the benches with RST falling over
+a couple of ns or more left the ring with no token (no PH edge) or the wrong number (phases never
+in order) until RST rose again; no bench of this project reproduces them. Cause, from
+shard_tokrst: the pull-downs let go as RST passes the NMOS threshold, while the pull-ups follow
+inverters on VRING that trip near VRING/2, so on a slow fall the stages are released at different
+moments and stages 0 and 2, held against both inputs, move while their neighbours are still held.
+Fix so far: the datasheet requires the benches' edge (review row I1). The circuit fix, releasing
+every stage's pull-down and pull-up at one moment, is not made, and needs a slow-fall bench with it.
+
 ## Layout (layout/shard_core.tcl)
 
 1. Magic exits 0 after an error in a script, so a broken script left an old or no GDS behind
