@@ -4,7 +4,7 @@ SHARD design review
 The findings of the design reviews and the test or run in this project that covers each fix. R1
 to R13 were found on the architecture before any circuit existed, S1 on the trim rules, F1 to
 F7 on the first cut, T1 to T6 on the trim part as built (logic, model, tester, trim bench), and
-I1 on the macro as an integrator drives it. "CI run" is ``signoff run`` on signoff/shard.toml and
+G1 from the review of the trim part as built. "CI run" is ``signoff run`` on signoff/shard.toml and
 signoff/shard_core.toml as ``.ci/run`` makes it. Figures are from the CI run of commit 3e799ec
 (2026-12-22, a clean clone), and from the extracted core unless marked schematic.
 
@@ -217,8 +217,8 @@ signoff/shard_core.toml as ``.ci/run`` makes it. Figures are from the CI run of 
        at the other corners.
      - The trim bench's macro deck (trim_run.sp) with TRIM_EN tied to VDD, at tt, code 18, with the
        full shard_phload on all ten taps, before the other eight carried the input stage alone.
-   * - I1
+   * - G1
      - RST falling over a couple of ns can leave the ring with no token or the wrong number.
      - critical
-     - The datasheet requires the benches' 50 ps edge; the circuit is unchanged.
+     - Open in the circuit (one release for every stage); the datasheet requires 50 ps.
      - None; every bench drives 50 ps.

@@ -175,7 +175,7 @@ in order) until RST rose again; no bench of this project reproduces them. Cause,
 shard_tokrst: the pull-downs let go as RST passes the NMOS threshold, while the pull-ups follow
 inverters on VRING that trip near VRING/2, so on a slow fall the stages are released at different
 moments and stages 0 and 2, held against both inputs, move while their neighbours are still held.
-Fix so far: the datasheet requires the benches' edge (review row I1). The circuit fix, releasing
+Fix so far: the datasheet requires the benches' edge (review row G1). The circuit fix, releasing
 every stage's pull-down and pull-up at one moment, is not made, and needs a slow-fall bench with it.
 
 ## Layout (layout/shard_core.tcl)
